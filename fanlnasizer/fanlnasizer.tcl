@@ -1,0 +1,53 @@
+# ============================================================================
+#  fanlnasizer.tcl      entry point and subcommands
+# ============================================================================
+
+namespace eval ::fan {
+    variable home [file dirname [file normalize [info script]]]
+    variable steps {
+        cell  "cell ?-spec FILE? ?-netlist FILE? ?-place FILE?   netlist and placement of a cell"
+    }
+}
+
+foreach part {spec kit cell netlist place} {
+    source [file join $::fan::home $part.tcl]
+}
+
+# Writes a generated file, making its folder first.
+proc ::fan::write {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
+proc ::fan::usage {} {
+    variable steps
+    set text "usage: fanlnasizer STEP ?options?\n"
+    dict for {step line} $steps {
+        append text "  fanlnasizer $line\n"
+    }
+    return [string trimright $text]
+}
+
+proc ::fan::main {argv} {
+    variable steps
+    if {[llength $argv] == 0 || [lindex $argv 0] in {help -h --help}} {
+        puts [usage]
+        return 0
+    }
+    set step [lindex $argv 0]
+    if {![dict exists $steps $step]} {
+        puts stderr "fanlnasizer: unknown step '$step'\n[usage]"
+        return 2
+    }
+    if {[catch {::fan::${step}::run {*}[lrange $argv 1 end]} message]} {
+        puts stderr "fanlnasizer $step: $message"
+        return 1
+    }
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [::fan::main $::argv]
+}

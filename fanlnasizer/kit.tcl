@@ -1,0 +1,50 @@
+# ============================================================================
+#  kit.tcl      process kit lookup and device formulas
+# ============================================================================
+
+namespace eval ::fan::kit {
+    variable known {ihp-sg13g2}
+
+    # rppd and cap_cmim at the typical corner, from the kit's model cards
+    variable rppd_sheet    260.0     ;# ohm per square
+    variable rppd_head     35.0      ;# ohm um, each contact head
+    variable rppd_delta_w  0.006     ;# um, width added by the model
+    variable cmim_area     1.5e-3    ;# pF per um2
+}
+
+proc ::fan::kit::root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
+    }
+    return /opt/pdk
+}
+
+# Stops on a kit that the tool does not know or that is not installed.
+proc ::fan::kit::require {name {where ""}} {
+    variable known
+    if {$where ne ""} {
+        set where "$where: "
+    }
+    if {$name ni $known} {
+        error "${where}unknown kit '$name', fanlnasizer supports [join $known {, }]"
+    }
+    set path [file join [root] $name]
+    if {![file isdirectory $path]} {
+        error "${where}kit '$name' is not installed under [root]"
+    }
+    return $path
+}
+
+# Resistance of one straight rppd segment, w and l in um.
+proc ::fan::kit::rppd_ohm {w l} {
+    variable rppd_sheet
+    variable rppd_head
+    variable rppd_delta_w
+    return [expr {$rppd_sheet * $l / ($w + $rppd_delta_w) + 2.0 * $rppd_head / $w}]
+}
+
+# Side of a square cap_cmim for a capacitance in pF, on the 10 nm grid.
+proc ::fan::kit::cmim_side {pf} {
+    variable cmim_area
+    return [expr {ceil(sqrt($pf / $cmim_area) * 100.0) / 100.0}]
+}

@@ -1,0 +1,130 @@
+# ============================================================================
+#  place.py      placement records to GDS with the kit's PCells
+# ============================================================================
+#
+# klayout -zz -r layout/place.py -rd place=FILE.place -rd gds=FILE.gds
+
+import os
+import sys
+import xml.etree.ElementTree as ET
+
+import pya
+
+VIA_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5",
+              "TopMetal1", "TopMetal2")
+
+
+def fail(message):
+    sys.stderr.write("place.py: %s\n" % message)
+    sys.exit(1)
+
+
+def kit_layers():
+    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    if not os.path.isfile(lyp):
+        fail("layer properties not found: %s" % lyp)
+    table = {}
+    for props in ET.parse(lyp).getroot().iter("properties"):
+        name = props.findtext("name")
+        source = props.findtext("source")
+        if not name or not source or "/" not in source:
+            continue
+        layer, datatype = source.split("@")[0].split("/")
+        table[name] = (int(layer), int(datatype))
+    return table
+
+
+def um(text, where):
+    try:
+        return float(text)
+    except ValueError:
+        fail("%s: not a number: %s" % (where, text))
+
+
+def main():
+    place = globals().get("place")
+    gds = globals().get("gds")
+    if not place or not gds:
+        fail("usage: klayout -zz -r layout/place.py -rd place=FILE -rd gds=FILE")
+    if not os.path.isfile(place):
+        fail("placement file not found: %s" % place)
+
+    layers = kit_layers()
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    top = None
+
+    def layer(name, where):
+        if name not in layers:
+            fail("%s: unknown layer %s" % (where, name))
+        return layout.layer(*layers[name])
+
+    def place_pcell(cell_name, params, x, y, rotation, where):
+        cell = layout.create_cell(cell_name, "SG13_dev", params)
+        if cell is None:
+            fail("%s: no PCell %s in SG13_dev" % (where, cell_name))
+        trans = pya.DCplxTrans(1.0, rotation, False, x, y)
+        top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+    with open(place) as handle:
+        for number, line in enumerate(handle, 1):
+            where = "%s:%d" % (place, number)
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            kind = fields[0]
+            if kind == "cell":
+                top = layout.create_cell(fields[1])
+                continue
+            if top is None:
+                fail("%s: record before the cell line" % where)
+            if kind == "pcell":
+                if len(fields) < 6:
+                    fail("%s: short pcell record" % where)
+                params = {}
+                for item in fields[6:]:
+                    key, _, value = item.partition("=")
+                    params[key] = value
+                place_pcell(fields[2], params, um(fields[3], where), um(fields[4], where),
+                            um(fields[5], where), where)
+            elif kind == "box":
+                if len(fields) != 6:
+                    fail("%s: box needs a layer and four numbers" % where)
+                x1, y1, x2, y2 = (um(v, where) for v in fields[2:6])
+                top.shapes(layer(fields[1], where)).insert(pya.DBox(x1, y1, x2, y2))
+            elif kind == "path":
+                if len(fields) < 7 or len(fields) % 2 == 0:
+                    fail("%s: path needs a layer, a width and point pairs" % where)
+                width = um(fields[2], where)
+                values = [um(v, where) for v in fields[3:]]
+                points = [pya.DPoint(values[i], values[i + 1]) for i in range(0, len(values), 2)]
+                top.shapes(layer(fields[1], where)).insert(pya.DPath(points, width))
+            elif kind == "via":
+                if len(fields) != 6 or "x" not in fields[5]:
+                    fail("%s: via needs FROM TO X Y COLUMNSxROWS" % where)
+                bottom, upper = fields[1], fields[2]
+                if bottom not in VIA_LAYERS or upper not in VIA_LAYERS:
+                    fail("%s: unknown via layer" % where)
+                columns, rows = fields[5].split("x")
+                params = {"b_layer": bottom, "t_layer": upper,
+                          "vn_columns": int(columns), "vn_rows": int(rows)}
+                place_pcell("via_stack", params, um(fields[3], where), um(fields[4], where),
+                            0.0, where)
+            elif kind == "label":
+                if len(fields) != 5:
+                    fail("%s: label needs a layer, x, y and a text" % where)
+                text = pya.DText(fields[4], pya.DTrans(um(fields[2], where), um(fields[3], where)))
+                top.shapes(layer(fields[1], where)).insert(text)
+            else:
+                fail("%s: unknown record %s" % (where, kind))
+
+    if top is None:
+        fail("%s: no cell line" % place)
+    os.makedirs(os.path.dirname(os.path.abspath(gds)), exist_ok=True)
+    layout.write(gds)
+    print("place.py: wrote %s" % gds)
+
+
+main()
