@@ -49,6 +49,9 @@ proc ::fan::spec::read {path} {
     if {$pending ne ""} {
         error "$path:$start: garbled entry, unbalanced braces or quotes"
     }
+    if {[string index $text end] eq "\n"} {
+        incr number -1
+    }
     return [dict create path $path entries $entries lines $lines end $number]
 }
 

@@ -12,6 +12,7 @@ source [file join $::test_root fanlnasizer fanlnasizer.tcl]
 # Runs a fanlnasizer step in a child tclsh; returns {status output}.
 proc run_tool {args} {
     set status [catch {exec tclsh [file join $::test_root fanlnasizer fanlnasizer.tcl] {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
     return [list $status $output]
 }
 

@@ -1,0 +1,67 @@
+# ============================================================================
+#  Makefile      builds, simulates and signs off the LNA cells
+# ============================================================================
+
+SHELL        := /bin/bash
+PDK_ROOT     ?= /opt/pdk
+PDK          := ihp-sg13g2
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+export PDK_ROOT PDK KLAYOUT_PATH
+
+TOOL         := fanlnasizer/fanlnasizer
+TOOL_SOURCES := $(wildcard fanlnasizer/*.tcl)
+CELLS        := sfbb_inv
+
+NETLISTS     := $(foreach cell,$(CELLS),sch/$(cell).spice sch/$(cell)_klayout.spice)
+PLACEMENTS   := $(CELLS:%=build/layout/%.place)
+LAYOUTS      := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all setup netlists layouts sim-tt lvs-klayout signoff test clean
+
+# ----------------------------------------------------------------------------
+#  Main job: build every cell and simulate it at tt
+# ----------------------------------------------------------------------------
+
+all: setup netlists layouts sim-tt
+
+setup:
+	@for package in tcl8.6 make coreutils; do \
+	    dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	    echo "setup: installing$$missing"; \
+	    apt-get update -qq && apt-get install -y -qq $$missing; \
+	fi
+	@for tool in tclsh klayout ngspice magic netgen signoff timeout; do \
+	    command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
+	done
+	@test -d $(PDK_ROOT)/$(PDK) || { echo "setup: no kit at $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
+
+netlists: $(NETLISTS) $(PLACEMENTS)
+
+layouts: $(LAYOUTS)
+
+sch/%.spice sch/%_klayout.spice build/layout/%.place &: specs/%.spec $(TOOL_SOURCES)
+	$(TOOL) cell -spec $<
+
+build/gds/%.gds: build/layout/%.place layout/place.py
+	klayout -zz -r layout/place.py -rd place=$< -rd gds=$@
+
+sim-tt: netlists
+	signoff sim signoff/lna.toml inv_dc --corner tt --schematic
+
+# ----------------------------------------------------------------------------
+#  Tests and sign-off
+# ----------------------------------------------------------------------------
+
+lvs-klayout: netlists layouts
+	@for cell in $(CELLS); do layout/lvs_klayout.sh $$cell || exit 1; done
+
+signoff: netlists layouts
+	signoff run signoff/lna.toml
+
+test: setup netlists layouts
+	tests/run.sh
+
+clean:
+	rm -rf build
