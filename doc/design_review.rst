@@ -1,0 +1,309 @@
+.. ============================================================================
+..  design_review.rst      review findings of the LNA and their cover
+.. ============================================================================
+
+=============
+Design review
+=============
+
+fanlnasizer builds an inductorless 3 to 5 GHz low-noise amplifier on IHP
+SG13G2 that runs from 1.2 V and drives a 150 fF mixer input. A complementary
+inverter with resistive feedback sets the 50 ohm match, and a feed-forward
+path cancels its channel noise at a summing node, which an output
+transimpedance stage holds near virtual ground while it drives the load
+(Low-Power Self-Forward-Body-Bias UWB CMOS LNA, section 2.3.3). Every NMOS
+sits in its own isolated p-well and every PMOS in its own n-well, and a
+resistive divider in each stage forward-biases both bodies by about 0.35 V
+(the same thesis, section 4.2.3). The bias is defined by a reference current,
+the low-gain step switches a resistor across the feedback of the output
+stage, and a serial register drives the EN, PD and GAIN pins (the
+architecture, sections 1.4 to 1.6).
+
+Only the unit cell sfbb_inv is built so far. It contains sg13_lv_nmos in its
+own isolbox with body BN, sg13_lv_pmos in its own n-well with body BP, the
+rppd divider RT, RM and RB, a cap_cmim bypass of about 1 pF on each body, and
+a closed P+ guard ring tied to VSS around the isolbox and the n-well. RM is
+opened in the middle by a CMOS transmission gate driven by PD and PDB, so in
+power-down RT returns BP to VDD and RB returns BN to VSS. ``fanlnasizer cell``
+writes the netlist and the placement from specs/sfbb_inv.spec, and
+layout/place.py draws the layout. signoff runs the PDK's KLayout DRC, the
+Magic and netgen LVS and the extraction on the cell, with the testbench
+inv_dc, which holds each body junction current to 1 uA and, with PD asserted,
+every junction forward bias below 50 mV, at all seven corners on the
+extracted netlist. A project step in CI also runs the PDK's KLayout LVS
+(run_lvs.py) on the same GDS. Nothing of the LNA itself is built yet: stages
+A to D, the bias, the register, the sp, noise, dc, ip3, ctrl and model
+testbenches, and the faults.
+
+
+1 Findings of the first review
+==============================
+
+The steps that follow the cell are, in the build order of the architecture,
+section 10:
+
+1. tables and divider solution
+2. first sizing study on the schematic
+3. whole layout with extraction and the sign-off rows
+4. mismatch
+5. rule and ring checks with the layout faults
+6. register and co-simulation
+7. hand-over views and datasheet
+
+The table below lists the thirteen findings of the design review of the
+architecture, section 1, with the fix taken in the plan and the testbench or
+run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - A self-biased chain at a fixed 1.2 V draws 2.2 times its typical
+       current at ff_hot and 0.36 times at ss_cold, where the gain falls to
+       about 3 dB.
+     - high
+     - Current-defined bias, either a regulated rail from a replica and a
+       constant-gm reference or a current source for each stage rail.
+       Budgets are held at ss_cold and ff_hot. DR16 reopens the current
+       budget.
+     - Not built yet. Rows idd, gain and s11 at seven corners in the first
+       sizing study, then on the extracted netlist.
+   * - DR2
+     - Power-down opened the divider at the top of RT, so BP fell toward VSS
+       and every PMOS source was forward-biased by about 0.7 V (0.6 to 8 uA
+       a stage).
+     - high
+     - RM is opened by a transmission gate, so RT and RB return both wells
+       to zero bias.
+     - The divider part now, by the power-down row of inv_dc on sfbb_inv,
+       which opens RM and not RT. Rows ipd_static (first sizing study) and
+       ipd (register and co-simulation) are not built yet.
+   * - DR3
+     - The C path was the largest noise source, its noise scaled by
+       (gmC2/gmL)^2, and NF was 6.8 to 9 dB at tt against an estimate of
+       3.4 dB.
+     - high
+     - The gain is placed in C1 with a small C2. The solver sums every noise
+       term with the phase of the C path at 5 GHz and picks the C path form
+       by NF. DR17 moves that choice to the worst corner.
+     - Not built yet. Row nf at seven corners and the table of predicted
+       against simulated NF, first sizing study.
+   * - DR4
+     - B and C2 added about 220 fF to the output node (365 to 388 fF), so
+       the gain at tt fell to 13.6, 11 and 8.8 dB at 3, 4 and 5 GHz.
+     - high
+     - Transimpedance stage D drives the load, and B and C2 sum as currents
+       into S.
+     - Not built yet. Row gain and the project's gain-peaking row, first
+       sizing study.
+   * - DR5
+     - The no_guard_ring fault could not fail LU.b, because the PDK's deck
+       counts the BN tap inside each isolbox as a substrate tie.
+     - high
+     - A project check that every isolbox and PMOS well is enclosed by a
+       closed P+ ring outside nBuLay, tied to VSS, and a project LU.b that
+       counts only ties outside nBuLay. The fault names the ring check.
+     - Not built yet (rule and ring checks with the layout faults). The
+       placement writer's test checks that the ring records of sfbb_inv form
+       a closed ring around the isolbox and the n-well.
+   * - DR6
+     - The plan had no KLayout LVS, which the requirements ask for, and the
+       PDK's KLayout deck extracts each isolbox as a device that Magic does
+       not have.
+     - medium
+     - run_lvs.py on the same GDS against a second schematic netlist with one
+       isolbox for each NMOS tile.
+     - The KLayout LVS step in CI, on sfbb_inv now. The lna cell joins it
+       with the whole layout.
+   * - DR7
+     - sign_flip either gave a negative width, which crashed the solver and
+       counts as no catch, or moved NF by only 0.07 dB.
+     - medium
+     - Signed path gains, the C path polarity chosen from them and a
+       negative width treated as an error, so a flipped sign adds the noise
+       of A (NF about 17 dB).
+     - Not built yet. The solver comes with the first sizing study, and the
+       fault needs the nf row of the whole layout.
+   * - DR8
+     - Halving MNA and MPA alone kept S11 below -10 dB at tt, because CgdB
+       through the lagging output of B adds about 6 mS of input conductance.
+     - medium
+     - half_width halves every device gated by X, and S11 is solved from
+       the full input admittance.
+     - Not built yet. The fault half_width needs the s11 row of the whole
+       layout.
+   * - DR9
+     - RIN = (RF + RY)/(1 + gmA RY) is never below 1/gmA, so a match model
+       without the feedback of B could not give the 41 ohm of the match
+       bound.
+     - medium
+     - S11 from the full small-signal admittance at ss_cold, then from
+       simulation.
+     - Not built yet. Row s11 and the predicted against simulated S11,
+       first sizing study.
+   * - DR10
+     - S11 had 0.5 dB of margin at ss_cold before parasitics and reached
+       -9.3 dB with a 40 fF CIN bottom plate and 30 fF of routing.
+     - medium
+     - S11 is budgeted at ss_cold with CIN, its bottom plate, routing and
+       the switch, and the gain-step switch is moved from X to stage D.
+     - Not built yet. Row s11 on the extracted netlist, whole layout with
+       extraction.
+   * - DR11
+     - Bypasses sized for microsecond time constants needed 8 to 80 pF a
+       node (2.7 times the area stretch), and the ctrl testbench needed
+       20 us (30 minutes of CI).
+     - medium
+     - About 1 pF a body, sized for noise at 3 GHz (time constant near
+       25 ns). The ctrl testbench is held to 1 us with the tone switched on
+       after settling.
+     - sfbb_inv carries 1 pF on BN and BP. The area row (whole layout) and
+       the ctrl testbench time (register and co-simulation) are not built
+       yet.
+   * - DR12
+     - The low-gain window of 4 to 10 dB is narrower than the 7.2 dB gm
+       spread from ss_cold to ff_hot, and switching RF moved the gain by
+       only about 3 dB.
+     - medium
+     - The step is the ratio RD/(RD || RG) of stage D.
+     - Not built yet. Row gain_low in the first sizing study, with the
+       figure of DR15, and row step_low with the register and co-simulation.
+   * - DR13
+     - The CI budget left out the 1.0 V rows, the 40 mismatch samples and
+       the rebuild of every fault.
+     - medium
+     - Each is timed on the first extracted run, and the testbenches are
+       shortened if the sum exceeds 60 minutes on 2 cores.
+     - The CI time of every landing. The first extracted run of the LNA,
+       with the whole layout, sets the budget.
+
+
+2 Cases of the second review
+============================
+
+A second review of the plan (issue 6) found four cases by reading the plan
+and the specification. They are entered below as DR14 to DR17, in the order
+of that issue. Each concerns a part that is not built yet, so what is done
+is a rule that the part must follow, and the case stands on the pending list
+until that part exists. The arithmetic of section 2.1 is worked from the
+plan's figures and the PDK's rppd model card, not simulated.
+
+The table below gives each case and its outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 50
+
+   * - id
+     - case
+     - holds for the plan
+     - rule and state
+   * - DR14
+     - No testbench enters standby (EN = 0, PD = 0) or EN = 1 with PD = 1,
+       so a dead EN, or a PD that does not override EN, passes every row.
+     - holds
+     - The dc testbench prints ipd_ua as the larger of its values with
+       EN = 0 and EN = 1 while PD = 1, and the ctrl testbench writes 0x03
+       after the reset value 0x02 before it reads ipd_ua. A project row holds
+       the standby current. Pending with the dc and ctrl testbenches.
+   * - DR15
+     - One gain_low_db figure cannot hold both limits of 4 to 10 dB over
+       the band.
+     - holds
+     - gain_low_db is the in-band gain farthest from the middle of the
+       row's limits (7 dB), the middle being taken from the limits. Its test
+       breaches each end. Pending with the sp testbench.
+   * - DR16
+     - A constant-gm reference in strong inversion sets the current as
+       1/(mobility R^2), so a 6 mA design at tt breaks the 8 mA row hot.
+     - holds (4.4 to 4.5 mA at tt, not 4.5 to 5 mA)
+     - The current is budgeted from the reference's own law at every
+       corner, and the temperature slope of the reference, between constant
+       gm and constant current, is a design variable solved with gain, S11
+       and NF at both temperature ends. Pending with the bias and the first
+       sizing study.
+   * - DR17
+     - Every noise term scales with device temperature (T/290), so a C path
+       chosen by NF at ss_cold is chosen at the quietest corner.
+     - holds
+     - Every noise term of the solver is scaled by T/290, the C path is
+       chosen by its worst NF over the seven corners, and RF, gmB and the C
+       path current are split again until 4.5 dB closes at ss_hot. Pending
+       with the solver and the first sizing study.
+
+
+2.1 Arithmetic
+--------------
+
+**DR14.** The dc testbench of the plan runs the enabled and the powered-down
+states, and the ctrl testbench reads two gain steps and power-down after a
+write sequence that the plan does not fix, starting from the reset value
+0x02 (EN = 0, PD = 1). If EN is left unconnected inside the cell and PD alone
+gates the bias, both states behave and every row passes, while standby draws
+the full current of about 6 mA. If EN alone gates the reference and the rail
+and PD only opens the dividers, power-down entered from 0x02 stays below
+1 uA, while 0x03 draws the full current. Neither fault reaches a row of the
+plan. In standby only the body dividers and leakage draw current, so the
+limit of the standby row is set from the divider solution.
+
+**DR15.** A low step of 11, 9.5 and 8 dB at 3, 4 and 5 GHz prints 8 dB as the
+lowest in-band gain, which passes both limits although 3 GHz is 1 dB over.
+Printing the highest gain hides a breach of the lower limit in the same way.
+Because the window is symmetric about 7 dB, a gain breaches it exactly when
+it lies more than 3 dB from 7 dB. The band point farthest from 7 dB therefore
+breaches whenever any point does, and its signed value fails the right limit
+(11 dB in the example). The test cases are this example, its mirror (9, 6
+and 3.5 dB, printed as 3.5 dB) and a band inside the window. Row step_low
+reads 4 GHz only, as its row defines, and is left as it is.
+
+**DR16.** Stage B runs at 26 mS for 2 mA, which is 6.5 per volt for each
+device and puts it in strong inversion, and a reference that holds the gm of
+such devices follows the same law. Mobility falls by about a third from 27 C
+to 125 C (T^-1.5 gives 0.65), so the current rises by 1.50 to 1.53 times. The
+rppd model card gives a temperature coefficient of 170 ppm/K, which raises R
+by 2 percent at 125 C and lowers the current by 4 percent. A 6 mA design at
+tt then draws 8.6 to 8.8 mA at tt_hot (9.0 to 9.2 mA without the resistor's
+slope). At ff_hot the bcs sheet resistance of rppd is 234 ohm against 260 ohm
+(0.9), so 1/R^2 adds 23 percent rather than the 10 percent of the budget, and
+the chain draws 10.7 to 10.9 mA. Holding 8 mA at ff_hot needs 4.4 to 4.5 mA
+at tt. The 5 mA end of the case's 4.5 to 5 mA is reached only toward the
+weak-inversion law (current proportional to T/R), which gives 7.8 mA at
+tt_hot (8.0 mA without the resistor's slope, as the case gives) and needs 5.5
+mA at tt. Either way the tt current lies at or below the 4.7 to 5.6 mA at
+which the probes reached 14 dB, and both bias alternatives use this
+reference.
+
+**DR17.** With RS = 50 ohm, RF = 300 ohm, gmB = 26 mS and gamma = 1, the first
+three terms give F - 1 = 0.167 + 1.047 = 1.214, or 3.45 dB at 290 K. Scaled
+by 398/290 (1.372) they give 1.666, or 4.26 dB, and since 4.5 dB is F = 2.818,
+only 0.153 is left for the C path, stage D and the residual of A. Condition
+(1) of the architecture, section 1.1, needs gmC2 gmC1/gmL = 26 mS/7 = 3.71 mS.
+With 0.5 mA at the 13 mS/mA of B and gmC1/gmL = 3, gmC2 is 1.24 mS, gmC1
+3.95 mS and gmL 1.32 mS, and the signal transconductance into S is
+gmB/(1 + RS/RF) = 22.3 mS. The C path then adds 0.24 at 290 K and 0.33 at
+398 K, which brings NF to 4.76 dB before D and A. At ss_hot the wcs passives
+set gm to 0.91 of typical under a constant-gm reference and RF to 330 ohm, so
+the first three terms alone reach 4.39 dB. The same terms give 3.06 dB at
+ss_cold, which is the quietest corner while gm is held. Note that DR16 and
+DR17 pull against each other: at 13 mS/mA a 4.4 mA design leaves gmB near
+19 mS and the first three terms at 5.0 dB at 398 K, so the lower current
+needs a higher gm/ID in B and the two must be solved together.
+
+
+3 What the reviews could not see
+================================
+
+The first review worked from short schematic-level ngspice runs on the PDK's
+models with ideal body sources, and the second from the plan and the
+specification alone. Neither read a layout or ran an extraction. The layout
+parasitics at X, Y, Z, S and RFOUT, the LVS of the isolbox under Magic and
+netgen, the junction currents of the real body wells and the d_cosim
+testbench lay outside both. Each is left to the runs of the steps in
+section 1, which must show it, and the figures of DR14 to DR17 stand
+unsimulated until then.
