@@ -187,9 +187,9 @@ run that covers each.
 2 Cases of the second review
 ============================
 
-A second review of the plan (issue 6) found four cases by reading the plan
-and the specification. They are entered below as DR14 to DR17, in the order
-of that issue. Each concerns a part that is not built yet, so what is done
+A second review of the plan found four cases by reading the plan and the
+specification. They are entered below as DR14 to DR17, in the order in
+which they were raised. Each concerns a part that is not built yet, so what is done
 is a rule that the part must follow, and the case stands on the pending list
 until that part exists. The arithmetic of section 2.1 is worked from the
 plan's figures and the PDK's rppd model card, not simulated.

@@ -1,0 +1,61 @@
+# fanlnasizer
+
+fanlnasizer sizes, lays out and characterises an inductorless noise-cancelling low-noise amplifier for a 3 to 5 GHz short-range receiver on IHP SG13G2. The amplifier runs from 1.2 V and drives a 150 fF mixer input. Every stage is a complementary inverter whose NMOS sits in its own isolated p-well and whose PMOS sits in its own n-well, with both bodies forward biased by about 0.35 V from a resistor divider (self forward body bias). A resistive-feedback input stage sets the match, and a feed-forward path cancels its channel noise at a summing node that an output transimpedance stage holds near virtual ground.
+
+The tool is a Tcl program run by tclsh. It writes the schematic netlists and a placement file from a parameter dictionary, a thin KLayout script turns the placement into GDS with the kit's PCells, and ngspice benches measure the result. Sign-off is done by `signoff`, described below.
+
+## 1 State
+
+The unit cell `sfbb_inv`, from which every stage will be tiled, is built through layout, extraction and sign-off. The amplifier itself, its bias, control register and benches are not built yet. Every item that is not met stands in `signoff/pending` with its reason.
+
+The cell is described below.
+
+| part | devices | note |
+|---|---|---|
+| inverter | sg13_lv_nmos 10 um, sg13_lv_pmos 20 um, L = 0.13 um, 4 and 8 fingers | one dummy finger at each end of each tile |
+| NMOS body BN | isolbox (nBuLay, n-well ring at VDD) | BN tap inside the p-well |
+| PMOS body BP | n-well of its own | BP tap inside the well |
+| body divider | rppd RT, RM, RB in 10 um segments, about 9.5 uA | 0.35 V on each junction at 1.2 V |
+| power-down switch | CMOS transmission gate in the middle of RM | PD high opens it, so RT pulls BP to VDD and RB pulls BN to VSS |
+| bypass | cap_cmim of about 1 pF on BN (to VSS) and BP (to VDD) | top plate on the body |
+| guard ring | closed P+ Activ ring at VSS | around the isolbox and the n-well |
+
+Its ports are IN, OUT, PD, PDB, VDD and VSS. BN and BP are labelled in the top cell for benches.
+
+## 2 Requirements
+
+The project runs on a Debian machine with tclsh 8.6, KLayout 0.30, ngspice 45 with OSDI, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `make` installs the Debian packages it uses when they are missing and stops with a message when a tool is not installed.
+
+The project also needs `signoff`, its sign-off tool. It runs the kit's DRC, LVS with device sizes, parasitic extraction and every bench at every corner of the specification on the extracted netlist. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on the pending list, which is not a sign-off.
+
+## 3 Use
+
+Two commands do all set-up and work from a fresh clone:
+
+    make          # build every cell and simulate it at tt
+    make test     # every test, the kit's KLayout LVS and the whole sign-off
+
+The steps can also be run one by one:
+
+    fanlnasizer/fanlnasizer cell -spec specs/sfbb_inv.spec     # sch/sfbb_inv*.spice, build/layout/sfbb_inv.place
+    make layouts                                               # build/gds/sfbb_inv.gds
+    make lvs-klayout                                           # the kit's run_lvs.py on every cell
+    signoff run signoff/lna.toml                               # the whole sign-off
+
+`.ci/run` installs what it needs, calls `make test`, prints `signoff/pending` and ends with the tally of passed and failed tests.
+
+## 4 Repository
+
+The folders are listed below.
+
+| folder | content |
+|---|---|
+| fanlnasizer/ | the Tcl tool, one file a step |
+| specs/ | parameter dictionaries |
+| sch/ | schematic netlists written by the tool (committed with their generator) |
+| benches/ | ngspice benches |
+| layout/ | the KLayout placement script and the KLayout LVS script |
+| signoff/ | lna.toml, the locked specification and the pending list |
+| tests/ | tests, with tests/cases/ (inputs written here), tests/fixtures/ and tests/faults/ |
+| doc/ | the design review table and the reports |
+| build/ | everything built, never committed |
