@@ -6,7 +6,8 @@ SHELL        := /bin/bash
 PDK_ROOT     ?= /opt/pdk
 PDK          := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
-export PDK_ROOT PDK KLAYOUT_PATH
+PYTHON_EXE   ?= /opt/eda/bin/python3
+export PDK_ROOT PDK KLAYOUT_PATH PYTHON_EXE
 
 TOOL         := fanlnasizer/fanlnasizer
 TOOL_SOURCES := $(wildcard fanlnasizer/*.tcl)
@@ -16,13 +17,13 @@ NETLISTS     := $(foreach cell,$(CELLS),sch/$(cell).spice sch/$(cell)_klayout.sp
 PLACEMENTS   := $(CELLS:%=build/layout/%.place)
 LAYOUTS      := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup netlists layouts sim-tt lvs-klayout signoff test clean
+.PHONY: all setup netlists layouts sim-tt tables divider check lvs-klayout crossings signoff test clean
 
 # ----------------------------------------------------------------------------
 #  Main job: build every cell and simulate it at tt
 # ----------------------------------------------------------------------------
 
-all: setup netlists layouts sim-tt
+all: setup netlists layouts sim-tt divider check
 
 setup:
 	@for package in tcl8.6 make coreutils; do \
@@ -32,9 +33,13 @@ setup:
 	    echo "setup: installing$$missing"; \
 	    apt-get update -qq && apt-get install -y -qq $$missing; \
 	fi
-	@for tool in tclsh klayout ngspice magic netgen signoff timeout; do \
+	@for tool in tclsh klayout ngspice magic netgen signoff; do \
 	    command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
 	done
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { \
+	    echo "setup: installing the klayout module for $(PYTHON_EXE)"; \
+	    $(PYTHON_EXE) -m pip install -q klayout; \
+	}
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "setup: no kit at $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
 
 netlists: $(NETLISTS) $(PLACEMENTS)
@@ -49,6 +54,24 @@ build/gds/%.gds: build/layout/%.place layout/place.py
 
 sim-tt: netlists
 	signoff sim signoff/lna.toml inv_dc --corner tt --schematic
+
+# ----------------------------------------------------------------------------
+#  Characterisation
+# ----------------------------------------------------------------------------
+
+tables: netlists
+	$(TOOL) tables
+
+divider: tables
+	$(TOOL) divider
+
+check:
+	$(TOOL) check specs/lna.spec
+
+# the unit cell at corner crossings, outside CI
+crossings: netlists layouts
+	signoff extract signoff/lna.toml sfbb_inv
+	tclsh benches/crossings.tcl
 
 # ----------------------------------------------------------------------------
 #  Tests and sign-off

@@ -19,7 +19,8 @@ the low-gain step switches a resistor across the feedback of the output
 stage, and a serial register drives the EN, PD and GAIN pins (the
 architecture, sections 1.4 to 1.6).
 
-Only the unit cell sfbb_inv is built so far. It contains sg13_lv_nmos in its
+Only the unit cell sfbb_inv, the device tables and the divider solution
+are built so far. It contains sg13_lv_nmos in its
 own isolbox with body BN, sg13_lv_pmos in its own n-well with body BP, the
 rppd divider RT, RM and RB, a cap_cmim bypass of about 1 pF on each body, and
 a closed P+ guard ring tied to VSS around the isolbox and the n-well. RM is
@@ -42,7 +43,7 @@ testbenches, and the faults.
 The steps that follow the cell are, in the build order of the architecture,
 section 10:
 
-1. tables and divider solution
+1. tables and divider solution (built)
 2. first sizing study on the schematic
 3. whole layout with extraction and the sign-off rows
 4. mismatch
@@ -72,8 +73,11 @@ run that covers each.
        constant-gm reference or a current source for each stage rail.
        Budgets are held at ss_cold and ff_hot. DR16 reopens the current
        budget.
-     - Not built yet. Rows idd, gain and s11 at seven corners in the first
-       sizing study, then on the extracted netlist.
+     - The tables step and ``fanlnasizer report`` now give the spread of
+       the unit on a fixed 1.2 V rail (5.4 in current and 2.3 in gm from
+       ss_cold to ff_hot) and the rail that each unit current needs at
+       every corner (tests/report.test). Rows idd, gain and s11 at seven
+       corners are not built yet (first sizing study).
    * - DR2
      - Power-down opened the divider at the top of RT, so BP fell toward VSS
        and every PMOS source was forward-biased by about 0.7 V (0.6 to 8 uA
@@ -119,8 +123,12 @@ run that covers each.
      - medium
      - run_lvs.py on the same GDS against a second schematic netlist with one
        isolbox for each NMOS tile.
-     - The KLayout LVS step in CI, on sfbb_inv now. The lna cell joins it
-       with the whole layout.
+     - The KLayout LVS step in CI (layout/lvs_klayout.sh), which matches
+       sfbb_inv against sch/sfbb_inv_klayout.spice, and tests/klayout_lvs.test,
+       in which a half-width NMOS or a missing isolbox does not match. The
+       PDK's deck leaves the nBuLay terminal of the isolbox on a net of its
+       own, so neither LVS checks the tie of the isolbox ring to VDD. The lna
+       cell joins the step with the whole layout.
    * - DR7
      - sign_flip either gave a negative width, which crashed the solver and
        counts as no catch, or moved NF by only 0.07 dB.

@@ -53,11 +53,10 @@ proc ::fan::cell::design {path} {
         error "$line: a body bias of $vbs V on each junction leaves nothing for RM at $vdd V"
     }
     set segment [::fan::kit::rppd_ohm [dict get $divider w] [dict get $divider l]]
-    set total [expr {$vdd / ([dict get $divider current_ua] * 1e-6)}]
-    set outer [expr {max(1, round($total * $vbs / $vdd / $segment))}]
-    set middle [expr {2 * max(1, round($outer * ($vdd - 2.0 * $vbs) / (2.0 * $vbs)))}]
+    lassign [segments $vdd $vbs [dict get $divider current_ua] $segment] outer middle
     dict set design divider [dict create w [dict get $divider w] l [dict get $divider l] \
         segment_ohm $segment rt $outer rm $middle rb $outer \
+        target_vbs $vbs target_ua [dict get $divider current_ua] \
         vbs [expr {$vdd * $outer / (2.0 * $outer + $middle)}] \
         current_ua [expr {$vdd / ((2.0 * $outer + $middle) * $segment) * 1e6}]]
 
@@ -66,6 +65,16 @@ proc ::fan::cell::design {path} {
         dict set design bypass $node [::fan::kit::cmim_side [dict get $params bypass $node]]
     }
     return $design
+}
+
+# Segment counts of RT (and RB) and of RM for a body bias on each junction
+# and a divider current, with the junctions off.  RM is kept even so that
+# the transmission gate sits at its middle.
+proc ::fan::cell::segments {vdd vbs current_ua segment_ohm} {
+    set total [expr {$vdd / ($current_ua * 1e-6)}]
+    set outer [expr {max(1, round($total * $vbs / $vdd / $segment_ohm))}]
+    set middle [expr {2 * max(1, round($outer * ($vdd - 2.0 * $vbs) / (2.0 * $vbs)))}]
+    return [list $outer $middle]
 }
 
 # The resistor chain in order from VDD to VSS.  RM is split in two equal
@@ -104,8 +113,10 @@ proc ::fan::cell::run {args} {
     if {$netlist eq ""} { set netlist sch/$cell.spice }
     if {$place eq ""}   { set place build/layout/$cell.place }
 
+    set klayout [file rootname $netlist]_klayout.spice
     ::fan::write $netlist [::fan::netlist::sfbb_inv $design]
+    ::fan::write $klayout [::fan::netlist::sfbb_inv $design 1]
     ::fan::write $place [::fan::place::sfbb_inv $design]
     puts "fanlnasizer cell: $cell, RT [dict get $design divider rt] RM [dict get $design divider rm] RB [dict get $design divider rb] segments, VBS [format %.3f [dict get $design divider vbs]] V"
-    puts "fanlnasizer cell: wrote $netlist and $place"
+    puts "fanlnasizer cell: wrote $netlist, $klayout and $place"
 }

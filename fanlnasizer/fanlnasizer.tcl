@@ -5,11 +5,15 @@
 namespace eval ::fan {
     variable home [file dirname [file normalize [info script]]]
     variable steps {
-        cell  "cell ?-spec FILE? ?-netlist FILE? ?-place FILE?   netlist and placement of a cell"
+        cell    "cell ?-spec FILE? ?-netlist FILE? ?-place FILE?   netlist and placement of a cell"
+        tables  "tables ?-corners LIST? ?-out DIR? ?-jobs N?         device, junction and inverter tables"
+        divider "divider ?-tables DIR? ?-vbs V? ?-current UA?        body divider solved at every corner"
+        check   "check ?SPEC?                                       design targets against the limits"
+        report  "report ?-tables DIR? ?-corners LIST? ?-currents MA?   unit current, gm, rail and fT per corner"
     }
 }
 
-foreach part {spec kit cell netlist place} {
+foreach part {spec kit limits jobs cell netlist place tables divider check report} {
     source [file join $::fan::home $part.tcl]
 }
 

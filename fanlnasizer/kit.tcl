@@ -48,3 +48,30 @@ proc ::fan::kit::cmim_side {pf} {
     variable cmim_area
     return [expr {ceil(sqrt($pf / $cmim_area) * 100.0) / 100.0}]
 }
+
+# ----------------------------------------------------------------------------
+#  Simulation set-up
+# ----------------------------------------------------------------------------
+
+# Model lines of one corner for an ngspice deck.
+proc ::fan::kit::header {corner} {
+    set lines {}
+    lappend lines ".lib cornerMOSlv.lib mos_[dict get $corner process]"
+    lappend lines ".lib cornerRES.lib res_[dict get $corner res]"
+    lappend lines ".lib cornerCAP.lib cap_[dict get $corner cap]"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    return [join $lines "\n"]
+}
+
+# Puts the kit's .spiceinit in a run folder, held to one thread.
+proc ::fan::kit::spiceinit {folder} {
+    set source [file join [root] ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $source]} {
+        error "no ngspice set-up at $source"
+    }
+    set handle [open $source r]
+    set text [::read $handle]
+    close $handle
+    ::fan::write [file join $folder .spiceinit] "$text\nset num_threads=1"
+}

@@ -217,6 +217,33 @@ proc ::fan::place::ladder {x1 x2 rungs} {
 }
 
 # ----------------------------------------------------------------------------
+#  Isolbox of sfbb_inv
+# ----------------------------------------------------------------------------
+
+# Size of the isolbox around the NMOS row, shared with the netlist writer:
+# the inner p-well from (0, 0), the row height, the BN tap height, and the
+# PCell's l and w, which include the 1.05 um n-well ring on each side.
+proc ::fan::place::isolbox {design} {
+    set nmos [dict get $design nmos]
+    set pmos [dict get $design pmos]
+    set gate [dict get $design gate]
+    set switch_width [expr {0.30 + ([dict get $gate l] + 0.38)}]
+
+    # tile widths
+    set nwidth [expr {0.30 + ([dict get $nmos fingers] + 2) * ([dict get $nmos l] + 0.38)}]
+    set pwidth [expr {0.30 + ([dict get $pmos fingers] + 2) * ([dict get $pmos l] + 0.38)}]
+    set inner_w [expr {max($nwidth, $pwidth) + $switch_width + 2.8}]
+
+    # rows inside the p-well
+    set ny 1.35
+    set ntap_y [expr {$ny + max([dict get $nmos finger], [dict get $gate nmos_w]) + 0.75}]
+    set inner_h [expr {$ntap_y + 0.90}]
+
+    return [dict create switch_width $switch_width inner_w $inner_w inner_h $inner_h \
+        ny $ny ntap_y $ntap_y l [expr {$inner_w + 2.10}] w [expr {$inner_h + 2.10}]]
+}
+
+# ----------------------------------------------------------------------------
 #  sfbb_inv
 # ----------------------------------------------------------------------------
 
@@ -231,22 +258,16 @@ proc ::fan::place::sfbb_inv {design} {
     set pmos [dict get $design pmos]
     set gate [dict get $design gate]
     set gl [dict get $gate l]
-    set gate_pitch [expr {$gl + 0.38}]
-    set switch_width [expr {0.30 + $gate_pitch}]
-
-    # tile widths
-    set nwidth [expr {0.30 + ([dict get $nmos fingers] + 2) * ([dict get $nmos l] + 0.38)}]
-    set pwidth [expr {0.30 + ([dict get $pmos fingers] + 2) * ([dict get $pmos l] + 0.38)}]
-    set inner_w [expr {max($nwidth, $pwidth) + $switch_width + 2.8}]
 
     # isolbox: inner p-well from (0, 0), ring and nBuLay outside it
-    set nf [dict get $nmos finger]
-    set ny 1.35
-    set ntap_y [expr {$ny + max($nf, [dict get $gate nmos_w]) + 0.75}]
-    set inner_h [expr {$ntap_y + 0.90}]
-    set box_l [expr {$inner_w + 2.10}]
-    set box_w [expr {$inner_h + 2.10}]
-    pcell ISO isolbox 0 0 0 [dict create l [format %gu $box_l] w [format %gu $box_w] cont_ring O]
+    set iso [isolbox $design]
+    set switch_width [dict get $iso switch_width]
+    set inner_w [dict get $iso inner_w]
+    set inner_h [dict get $iso inner_h]
+    set ny [dict get $iso ny]
+    set ntap_y [dict get $iso ntap_y]
+    pcell ISO isolbox 0 0 0 [dict create l [format %gu [dict get $iso l]] \
+        w [format %gu [dict get $iso w]] cont_ring O]
     set iso_top [expr {$inner_h + 1.05}]
     set iso_right [expr {$inner_w + 1.05}]
 

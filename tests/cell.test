@@ -204,4 +204,37 @@ test place-unknown {an unknown placement record stops with file and line} -body 
     read_place [file join $::cases unknown.place]
 } -returnCodes error -match glob -result {*unknown.place:4: unknown record 'poly'}
 
+# ----------------------------------------------------------------------------
+#  Committed netlists
+# ----------------------------------------------------------------------------
+
+proc text_of {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test committed-netlists {sch/sfbb_inv.spice and sch/sfbb_inv_klayout.spice equal what the tool writes now} -body {
+    set out [built]
+    set result {}
+    foreach name {sfbb_inv.spice sfbb_inv_klayout.spice} {
+        lappend result $name [expr {[text_of [file join $::test_root sch $name]] eq [text_of [file join $out $name]] ? "same" : "differs"}]
+    }
+    set result
+} -result {sfbb_inv.spice same sfbb_inv_klayout.spice same}
+
+test klayout-isolbox {the KLayout netlist has one isolbox of the placed size} -body {
+    set out [built]
+    set design [::fan::cell::design [file join $::test_root specs sfbb_inv.spec]]
+    set iso [::fan::place::isolbox $design]
+    set found {}
+    foreach line [split [text_of [file join $out sfbb_inv_klayout.spice]] "\n"] {
+        if {[regexp {^D\S+\s+BN\s+\S+\s+VSS\s+isolbox\s+l=(\S+)u\s+w=(\S+)u} $line -> l w]} {
+            lappend found [expr {abs($l - [dict get $iso l]) < 1e-6 && abs($w - [dict get $iso w]) < 1e-6}]
+        }
+    }
+    set found
+} -result 1
+
 cleanupTests

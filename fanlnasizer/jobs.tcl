@@ -1,0 +1,90 @@
+# ============================================================================
+#  jobs.tcl      parallel ngspice runs, one folder each
+# ============================================================================
+
+namespace eval ::fan::jobs {
+    variable running 0
+    variable failures {}
+}
+
+proc ::fan::jobs::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Runs each job {label folder deck} with 'ngspice -b' in its folder, at most
+# limit at a time and never more than the cores.  Prints each job as it
+# ends and stops with every failed label listed.
+proc ::fan::jobs::run {jobs {limit 0}} {
+    variable running
+    variable failures
+    set cores [cores]
+    if {$limit < 1 || $limit > $cores} {
+        set limit $cores
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not installed"
+    }
+    set failures {}
+    set running 0
+    set total [llength $jobs]
+    set done 0
+    set queue $jobs
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $limit && [llength $queue] > 0} {
+            set queue [lassign $queue job]
+            start {*}$job
+        }
+        vwait ::fan::jobs::running
+        incr done
+        puts "fanlnasizer: $done/$total runs done"
+    }
+    if {[llength $failures] > 0} {
+        error "ngspice failed in: [join $failures {, }]"
+    }
+}
+
+proc ::fan::jobs::start {label folder deck} {
+    variable running
+    set log [file join $folder [file rootname [file tail $deck]].log]
+    set script "cd '[file normalize $folder]' && exec ngspice -b '[file tail $deck]' > '[file normalize $log]' 2>&1"
+    set command [list env PDK_ROOT=[::fan::kit::root] PDK=ihp-sg13g2 HOME=[file normalize $folder] sh -c $script]
+    set pipe [open "|$command" r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list ::fan::jobs::finish $pipe $label $log]
+    incr running
+}
+
+proc ::fan::jobs::finish {pipe label log} {
+    variable running
+    variable failures
+    if {![eof $pipe]} {
+        read $pipe
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe}]
+    if {$status || ![clean_log $log]} {
+        lappend failures "$label (see $log)"
+    }
+    puts "fanlnasizer: $label [expr {$status ? {failed} : {finished}}]"
+    incr running -1
+}
+
+# An ngspice log with an error line or an aborted run counts as a failure.
+proc ::fan::jobs::clean_log {log} {
+    if {![file readable $log]} {
+        return 0
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    foreach pattern {{(?n)^\s*Error} {(?n)^\s*ERROR} {simulation\(s\) aborted} {(?n)could not find}} {
+        if {[regexp $pattern $text]} {
+            return 0
+        }
+    }
+    return 1
+}

@@ -6,7 +6,7 @@ The tool is a Tcl program run by tclsh. It writes the schematic netlists and a p
 
 ## 1 State
 
-The unit cell `sfbb_inv`, from which every stage will be tiled, is built through layout, extraction and sign-off. The amplifier itself, its bias, control register and benches are not built yet. Every item that is not met stands in `signoff/pending` with its reason.
+The unit cell `sfbb_inv`, from which every stage will be tiled, is built through layout, extraction and sign-off, and its datasheet is doc/sfbb_inv.rst. The tool also writes device, junction and inverter tables at every corner and solves the body divider from them (doc/tables.rst). The amplifier itself, its bias, control register and benches are not built yet. Every item that is not met stands in `signoff/pending` with its reason.
 
 The cell is described below.
 
@@ -32,15 +32,21 @@ The project also needs `signoff`, its sign-off tool. It runs the kit's DRC, LVS 
 
 Two commands do all set-up and work from a fresh clone:
 
-    make          # build every cell and simulate it at tt
+    make          # build every cell, simulate it at tt, write the tables and solve the divider
     make test     # every test, the kit's KLayout LVS and the whole sign-off
 
 The steps can also be run one by one:
 
     fanlnasizer/fanlnasizer cell -spec specs/sfbb_inv.spec     # sch/sfbb_inv*.spice, build/layout/sfbb_inv.place
     make layouts                                               # build/gds/sfbb_inv.gds
+    fanlnasizer/fanlnasizer tables                             # build/tables/<corner>/*.tbl, 42 ngspice runs
+    fanlnasizer/fanlnasizer divider                            # VBS,N, VSB,P and junction currents at every corner
+    fanlnasizer/fanlnasizer check specs/lna.spec               # design targets against signoff/lna.limits.toml
     make lvs-klayout                                           # the kit's run_lvs.py on every cell
+    make crossings                                             # the unit cell's dc bench at corner crossings (not in CI)
     signoff run signoff/lna.toml                               # the whole sign-off
+
+The tables step runs its ngspice jobs in parallel, at most one a core, each with one solver thread in its own folder. `fanlnasizer/fanlnasizer help` lists every step and its options.
 
 `.ci/run` installs what it needs, calls `make test`, prints `signoff/pending` and ends with the tally of passed and failed tests.
 
