@@ -135,6 +135,12 @@ The PDK's KLayout LVS (``layout/lvs_klayout.sh sfbb_inv``, run_lvs.py in
 deep mode) matches the same GDS against sch/sfbb_inv_klayout.spice, which
 adds the isolbox as the three-terminal device that the PDK's deck extracts.
 
+The fault gates_swapped (tests/faults/gates_swapped.patch) swaps PD and
+PDB on the transmission gate in both the netlist and the placement writer,
+so the cell still passes LVS but PD high closes RM. signoff's fault check
+found it through sfbb_vj_pd at every corner (342.3 to 345.9 mV against the
+50 mV limit).
+
 
 5 Crossings outside the corners
 ===============================
