@@ -129,27 +129,14 @@ proc ::fan::divider::worst {pairs} {
 }
 
 proc ::fan::divider::run {args} {
-    set spec specs/sfbb_inv.spec
-    set limits_path signoff/lna.limits.toml
-    set folder build/tables
-    set names all
-    set vbs ""
-    set current ""
-    if {[llength $args] % 2} {
-        error "option '[lindex $args end]' needs a value"
-    }
-    foreach {option value} $args {
-        switch -- $option {
-            -spec    { set spec $value }
-            -limits  { set limits_path $value }
-            -tables  { set folder $value }
-            -corners { set names $value }
-            -vbs     { set vbs $value }
-            -current { set current $value }
-            default {
-                error "usage: fanlnasizer divider ?-spec FILE? ?-limits FILE? ?-tables DIR? ?-corners LIST? ?-vbs V? ?-current UA?"
-            }
-        }
+    set options [::fan::options $args {
+        -spec specs/sfbb_inv.spec  -limits signoff/lna.limits.toml  -tables build/tables
+        -corners all  -vbs ""  -current ""
+    } "divider ?-spec FILE? ?-limits FILE? ?-tables DIR? ?-corners LIST? ?-vbs V? ?-current UA?"]
+    dict with options {
+        set limits_path $limits
+        set folder $tables
+        set names $corners
     }
     set design [::fan::cell::design $spec]
     if {$vbs eq ""} { set vbs [dict get $design divider target_vbs] }

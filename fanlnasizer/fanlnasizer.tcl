@@ -25,6 +25,25 @@ proc ::fan::write {path text} {
     close $handle
 }
 
+# Options of a step as a dictionary keyed by name without the dash, from
+# a dictionary of every option and its default.
+proc ::fan::options {arguments defaults usage} {
+    if {[llength $arguments] % 2} {
+        error "option '[lindex $arguments end]' needs a value"
+    }
+    set result [dict create]
+    dict for {option value} $defaults {
+        dict set result [string range $option 1 end] $value
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $defaults $option]} {
+            error "usage: fanlnasizer $usage"
+        }
+        dict set result [string range $option 1 end] $value
+    }
+    return $result
+}
+
 proc ::fan::usage {} {
     variable steps
     set text "usage: fanlnasizer STEP ?options?\n"

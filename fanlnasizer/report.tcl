@@ -151,25 +151,14 @@ proc ::fan::report::unit {folder corner design rail} {
 # ----------------------------------------------------------------------------
 
 proc ::fan::report::run {args} {
-    variable currents
-    set spec specs/sfbb_inv.spec
-    set limits_path signoff/lna.limits.toml
-    set folder build/tables
-    set names all
-    if {[llength $args] % 2} {
-        error "option '[lindex $args end]' needs a value"
-    }
-    foreach {option value} $args {
-        switch -- $option {
-            -spec     { set spec $value }
-            -limits   { set limits_path $value }
-            -tables   { set folder $value }
-            -corners  { set names $value }
-            -currents { set currents $value }
-            default {
-                error "usage: fanlnasizer report ?-spec FILE? ?-limits FILE? ?-tables DIR? ?-corners LIST? ?-currents MA_LIST?"
-            }
-        }
+    set options [::fan::options $args [list \
+        -spec specs/sfbb_inv.spec  -limits signoff/lna.limits.toml  -tables build/tables \
+        -corners all  -currents $::fan::report::currents] \
+        "report ?-spec FILE? ?-limits FILE? ?-tables DIR? ?-corners LIST? ?-currents MA_LIST?"]
+    dict with options {
+        set limits_path $limits
+        set folder $tables
+        set names $corners
     }
     foreach current $currents {
         if {![string is double -strict $current] || $current <= 0} {

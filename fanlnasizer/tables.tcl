@@ -409,29 +409,13 @@ proc ::fan::tables::collect {corners design out long} {
 }
 
 proc ::fan::tables::run {args} {
-    set spec specs/sfbb_inv.spec
-    set limits_path signoff/lna.limits.toml
-    set netlist ""
-    set out build/tables
-    set names all
-    set jobs 0
-    set long 0.5
-    foreach {option value} $args {
-        switch -- $option {
-            -spec    { set spec $value }
-            -limits  { set limits_path $value }
-            -netlist { set netlist $value }
-            -out     { set out $value }
-            -corners { set names $value }
-            -jobs    { set jobs $value }
-            -long    { set long $value }
-            default {
-                error "usage: fanlnasizer tables ?-spec FILE? ?-limits FILE? ?-netlist FILE? ?-out DIR? ?-corners LIST? ?-jobs N? ?-long L?"
-            }
-        }
-    }
-    if {[llength $args] % 2} {
-        error "option '[lindex $args end]' needs a value"
+    set options [::fan::options $args {
+        -spec specs/sfbb_inv.spec  -limits signoff/lna.limits.toml  -netlist ""
+        -out build/tables  -corners all  -jobs 0  -long 0.5
+    } "tables ?-spec FILE? ?-limits FILE? ?-netlist FILE? ?-out DIR? ?-corners LIST? ?-jobs N? ?-long L?"]
+    dict with options {
+        set limits_path $limits
+        set names $corners
     }
     if {![string is integer -strict $jobs] || $jobs < 0} {
         error "-jobs must be a whole number, not '$jobs'"
