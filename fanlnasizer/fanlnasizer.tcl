@@ -10,10 +10,13 @@ namespace eval ::fan {
         divider "divider ?-tables DIR? ?-vbs V? ?-current UA?        body divider solved at every corner"
         check   "check ?SPEC?                                       design targets against the limits"
         report  "report ?-tables DIR? ?-corners LIST? ?-currents MA?   unit current, gm, rail and fT per corner"
+        benches "benches ?-spec FILE? ?-limits FILE? ?-out DIR?      sp, noise and ip3 decks of the lna"
+        netlist "netlist ?-sizes FILE? ?-netlist FILE?                schematic netlist of the LNA"
+        corners "corners ?-benches LIST? ?-out DIR?                  every bench at every corner, schematic"
     }
 }
 
-foreach part {spec kit limits jobs cell netlist place tables divider check report} {
+foreach part {spec kit limits jobs cell netlist place tables divider check report lna benches corners} {
     source [file join $::fan::home $part.tcl]
 }
 

@@ -68,30 +68,30 @@ proc figure_names {output} {
 # ----------------------------------------------------------------------------
 
 test pick-current-first {the largest magnitude wins when it comes first} -body {
-    ::inv_dc::largest_current {{xmp ijs -3.3e-8} {xmn ijs 3.4e-9} {xmn ijd -1.6e-12}}
+    ::body_dc::largest_current {{xmp ijs -3.3e-8} {xmn ijs 3.4e-9} {xmn ijd -1.6e-12}}
 } -result {xmp ijs -3.3e-8}
 
 test pick-current-last {the largest magnitude wins when it comes last} -body {
-    ::inv_dc::largest_current {{xmn ijd -1.6e-12} {xmn ijs 3.4e-9} {xmp ijs -3.3e-8}}
+    ::body_dc::largest_current {{xmn ijd -1.6e-12} {xmn ijs 3.4e-9} {xmp ijs -3.3e-8}}
 } -result {xmp ijs -3.3e-8}
 
 test pick-forward-first {the largest forward bias wins when it comes first} -body {
-    ::inv_dc::largest_forward {{xmp source 0.0029} {xmn drain -0.61} {xmnd1 source 0.0021}}
+    ::body_dc::largest_forward {{xmp source 0.0029} {xmn drain -0.61} {xmnd1 source 0.0021}}
 } -result {xmp source 0.0029}
 
 test pick-forward-last {the largest forward bias wins when it comes last} -body {
-    ::inv_dc::largest_forward {{xmnd1 source 0.0021} {xmn drain -0.61} {xmp source 0.0029}}
+    ::body_dc::largest_forward {{xmnd1 source 0.0021} {xmn drain -0.61} {xmp source 0.0029}}
 } -result {xmp source 0.0029}
 
 test pick-forward-reverse {with every junction reversed the least reverse bias is kept} -body {
-    ::inv_dc::largest_forward {{xmn drain -0.61} {xtgn source -0.002} {xtgp drain -1.19}}
+    ::body_dc::largest_forward {{xmn drain -0.61} {xtgn source -0.002} {xtgp drain -1.19}}
 } -result {xtgn source -0.002}
 
 test junction-sense {an NMOS body above its source and a PMOS body below its source are both forward} -body {
     set picked {{xn nmos out vss bn} {xp pmos out vdd bp}}
     set values {v:out 0.6 v:vss 0.0 v:bn 0.35 v:vdd 1.2 v:bp 0.85}
     set result {}
-    foreach entry [::inv_dc::junction_biases $picked $values] {
+    foreach entry [::body_dc::junction_biases $picked $values] {
         lappend result [lrange $entry 0 1] [format %.2f [lindex $entry 2]]
     }
     set result
@@ -127,7 +127,7 @@ proc read_case {name} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    return [::inv_dc::read_probes $text $::probe_names $path]
+    return [::body_dc::read_probes $text $::probe_names $path]
 }
 
 test output-garbled {a probe that is not a number stops} -body {
@@ -139,7 +139,7 @@ test output-truncated {a probe that was not printed stops} -body {
 } -returnCodes error -match glob -result {*ngspice_truncated.txt: v:bn (probe_2) was not printed}
 
 test output-error-line {an error line voids a run that ngspice ended with 0} -body {
-    ::inv_dc::check_log "No. of Data Rows : 1\nError: no such vector probe_9\nprobe_0 = 1e-9" run.log
+    ::body_dc::check_log "No. of Data Rows : 1\nError: no such vector probe_9\nprobe_0 = 1e-9" run.log
 } -returnCodes error -result {run.log:2: ngspice failed: Error: no such vector probe_9}
 
 # ----------------------------------------------------------------------------
@@ -187,7 +187,7 @@ test cross-check-body {ijs + ijd of XMN and XMP match the body current within 2 
     dict set probes sense:XMP {i(v.xdut.vsensep)}
     set deck [file join $folder split.sp]
     set names [::inv_dc::write_deck $deck enabled $header $netlist $ports $probes]
-    set values [::inv_dc::read_probes [::inv_dc::simulate $deck] $names $deck]
+    set values [::body_dc::read_probes [::body_dc::simulate $deck] $names $deck]
 
     set result {}
     foreach device {XMN XMP} sign {1 -1} {
