@@ -42,7 +42,13 @@ setup:
 	}
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "setup: no kit at $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
 
-netlists: $(NETLISTS) $(PLACEMENTS)
+netlists: $(NETLISTS) $(PLACEMENTS) sch/lna.spice benches/lna_sp.sp
+
+sch/lna.spice: specs/lna_sizes.spec specs/lna.spec $(TOOL_SOURCES)
+	$(TOOL) netlist
+
+benches/lna_sp.sp benches/lna_noise.sp benches/lna_ip3.sp &: specs/lna.spec signoff/lna.limits.toml $(TOOL_SOURCES)
+	$(TOOL) benches
 
 layouts: $(LAYOUTS)
 
