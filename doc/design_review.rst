@@ -76,8 +76,10 @@ run that covers each.
      - The tables step and ``fanlnasizer report`` now give the spread of
        the unit on a fixed 1.2 V rail (5.4 in current and 2.3 in gm from
        ss_cold to ff_hot) and the rail that each unit current needs at
-       every corner (tests/report.test). Rows idd, gain and s11 at seven
-       corners are not built yet (first sizing study).
+       every corner (tests/report.test). The first schematic, with a
+       current source a stage rail, runs rows idd, gain and s11 at seven
+       corners (doc/sizing_study.rst); gain at ss_cold and s11 are missed
+       and pending.
    * - DR2
      - Power-down opened the divider at the top of RT, so BP fell toward VSS
        and every PMOS source was forward-biased by about 0.7 V (0.6 to 8 uA
@@ -85,9 +87,11 @@ run that covers each.
      - high
      - RM is opened by a transmission gate, so RT and RB return both wells
        to zero bias.
-     - The divider part now, by the power-down row of inv_dc on sfbb_inv,
-       which opens RM and not RT. Rows ipd_static (first sizing study) and
-       ipd (register and co-simulation) are not built yet.
+     - The divider part by the power-down row of inv_dc on sfbb_inv, and
+       by row vj_pd of the dc testbench of the LNA schematic, both of which
+       open RM and not RT. Row ipd_static runs on the schematic and is met
+       (0.81 uA at ff_hot); row ipd (register and co-simulation) is not
+       built yet.
    * - DR3
      - The C path was the largest noise source, its noise scaled by
        (gmC2/gmL)^2, and NF was 6.8 to 9 dB at tt against an estimate of
@@ -96,16 +100,18 @@ run that covers each.
      - The gain is placed in C1 with a small C2. The solver sums every noise
        term with the phase of the C path at 5 GHz and picks the C path form
        by NF. DR17 moves that choice to the worst corner.
-     - Not built yet. Row nf at seven corners and the table of predicted
-       against simulated NF, first sizing study.
+     - Row nf runs at seven corners on the schematic and is missed
+       (6.05 dB at ss_hot, doc/sizing_study.rst). The solver and its
+       predicted NF are not built yet.
    * - DR4
      - B and C2 added about 220 fF to the output node (365 to 388 fF), so
        the gain at tt fell to 13.6, 11 and 8.8 dB at 3, 4 and 5 GHz.
      - high
      - Transimpedance stage D drives the load, and B and C2 sum as currents
        into S.
-     - Not built yet. Row gain and the project's gain-peaking row, first
-       sizing study.
+     - Row gain runs at seven corners on the schematic, 12.4 to 19.3 dB,
+       and the sp testbench prints peaking_db (2.0 to 3.9 dB). The
+       project's peaking row is not written yet.
    * - DR5
      - The no_guard_ring fault could not fail LU.b, because the PDK's deck
        counts the BN tap inside each isolbox as a substrate tie.
@@ -153,8 +159,8 @@ run that covers each.
      - medium
      - S11 from the full small-signal admittance at ss_cold, then from
        simulation.
-     - Not built yet. Row s11 and the predicted against simulated S11,
-       first sizing study.
+     - Row s11 runs at seven corners on the schematic and is missed. The
+       solver's predicted S11 is not built yet.
    * - DR10
      - S11 had 0.5 dB of margin at ss_cold before parasitics and reached
        -9.3 dB with a 40 fF CIN bottom plate and 30 fF of routing.
@@ -180,8 +186,10 @@ run that covers each.
        only about 3 dB.
      - medium
      - The step is the ratio RD/(RD || RG) of stage D.
-     - Not built yet. Row gain_low in the first sizing study, with the
-       figure of DR15, and row step_low with the register and co-simulation.
+     - Row gain_low runs on the schematic with the figure of DR15 and is
+       missed, because the loop gain of D is too low for RD/(RD || RG) to
+       set the step. Row step_low comes with the
+       register and co-simulation.
    * - DR13
      - The CI budget left out the 1.0 V rows, the 40 mismatch samples and
        the rebuild of every fault.
@@ -219,14 +227,18 @@ The table below gives each case and its outcome.
      - The dc testbench prints ipd_ua as the larger of its values with
        EN = 0 and EN = 1 while PD = 1, and the ctrl testbench writes 0x03
        after the reset value 0x02 before it reads ipd_ua. A project row holds
-       the standby current. Pending with the dc and ctrl testbenches.
+       the standby current. The dc testbench (benches/lna_dc.tcl) does so now,
+       and the project row standby holds the standby current; tests/lna_dc.test
+       picks the larger reading in both orders. The ctrl testbench is not
+       built yet.
    * - DR15
      - One gain_low_db figure cannot hold both limits of 4 to 10 dB over
        the band.
      - holds
      - gain_low_db is the in-band gain farthest from the middle of the
        row's limits (7 dB), the middle being taken from the limits. Its test
-       breaches each end. Pending with the sp testbench.
+       breaches each end. The sp testbench does so now, with the middle
+       written from the limits, and tests/benches.test breaches each end.
    * - DR16
      - A constant-gm reference in strong inversion sets the current as
        1/(mobility R^2), so a 6 mA design at tt breaks the 8 mA row hot.
@@ -234,16 +246,19 @@ The table below gives each case and its outcome.
      - The current is budgeted from the reference's own law at every
        corner, and the temperature slope of the reference, between constant
        gm and constant current, is a design variable solved with gain, S11
-       and NF at both temperature ends. Pending with the bias and the first
-       sizing study.
+       and NF at both temperature ends. The first schematic confirms the
+       case: with a constant-gm reference the chain draws 4.16 mA at tt and
+       7.35 mA at ff_hot. The slope as a design variable is not built yet.
    * - DR17
      - Every noise term scales with device temperature (T/290), so a C path
        chosen by NF at ss_cold is chosen at the quietest corner.
      - holds
      - Every noise term of the solver is scaled by T/290, the C path is
        chosen by its worst NF over the seven corners, and RF, gmB and the C
-       path current are split again until 4.5 dB closes at ss_hot. Pending
-       with the solver and the first sizing study.
+       path current are split again until 4.5 dB closes at ss_hot. The
+       noise testbench runs at the temperature of each corner, and the
+       schematic's worst NF falls at ss_hot (6.05 dB). The solver is not
+       built yet.
 
 
 2.1 Arithmetic

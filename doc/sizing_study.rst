@@ -48,58 +48,65 @@ Attempt     Sizing file                          Change and reason
                                                  raise gm at the cost of rail headroom
 3           specs/study/attempt_3.spec           A 2, B 8, L and C2 0.25, RF 500 ohm,
                                                  to cut the noise of B and A
-4 (chosen)  specs/lna_sizes.spec                 as 3, with D 5 and sources for 600 uA
+4           specs/study/attempt_4.spec           as 3, with D 5 and sources for 600 uA
                                                  a unit, for gain at ss_cold
+5 (chosen)  specs/lna_sizes.spec                 as 4, with RG of 200 ohm, for a larger
+                                                 gain step
 ==========  ===================================  =====================================
 
-The worst corner of each row is given below for each attempt. S11 and NF
-are the worst points from 3 to 5 GHz, gain the least.
+Every attempt was run with the same netlist writer, in which the rails
+float in power-down and the reference resistor sits under a switch (see
+section 3). The worst corner of each row is given below for each attempt.
+S11 and NF are the worst points from 3 to 5 GHz, gain the least.
 
 ==========  =========  =========  =========  =========  =========
 Attempt     S11 (dB)   Gain (dB)  NF (dB)    Idd (mA)   Ipd (uA)
 ==========  =========  =========  =========  =========  =========
-1           -5.07      -0.28      12.49      2.14       0.89
-2           -6.81      7.81       9.05       4.74       1.14
-3           -4.59      9.98       6.89       5.28       1.19
-4           -4.54      13.07      5.96       7.59       1.50
+1           -4.87      -1.62      12.92      2.00       0.20
+2           -6.89      6.78       9.24       4.55       0.46
+3           -4.73      9.04       7.05       5.07       0.50
+4           -4.66      12.38      6.05       7.35       0.81
+5           -4.65      12.40      6.05       7.35       0.81
 limit       -10        14         4.5        8          1
 ==========  =========  =========  =========  =========  =========
 
 Gain and NF improve with width and current until the current at ff_hot
-reaches the 8 mA row, while S11 gets worse. No attempt meets S11, gain or
-NF at every corner.
+nears the 8 mA row, while S11 gets worse. No attempt meets S11, gain or NF
+at every corner. RG of 200 ohm in place of 600 ohm lowers the low-step gain
+by 0.4 to 2.5 dB only, from 17.7 to 20.8 dB down to 16.8 to 19.0 dB.
 
 
 2 Chosen design at every corner
 ===============================
 
-Attempt 4 is committed as specs/lna_sizes.spec. Its figures at every corner
+Attempt 5 is committed as specs/lna_sizes.spec. Its figures at every corner
 are given below (``fanlnasizer corners``).
 
 =============  =======  =======  =======  =======  =======  =======  =======
 Figure         tt       tt_cold  tt_hot   ss_cold  ss_hot   ff_cold  ff_hot
 =============  =======  =======  =======  =======  =======  =======  =======
-s11_db         -4.93    -4.79    -5.04    -4.54    -4.78    -5.18    -5.34
-gain_db        17.71    17.09    17.77    13.07    15.17    19.86    19.59
-peaking_db     2.66     2.75     2.61     3.65     3.39     2.05     1.93
-gain_low_db    21.49    21.32    21.14    18.84    19.88    22.74    21.87
-nf_db          4.44     3.94     5.25     4.87     5.96     3.30     4.74
-idd_ma         4.30     3.49     5.63     2.11     3.90     5.14     7.59
-ipd_ua         0.010    0.001    0.565    0.0003   0.241    0.004    1.50
-ibody_ua       0.001    7e-07    0.636    1e-06    0.763    5e-07    0.530
+s11_db         -4.99    -4.87    -5.10    -4.65    -4.88    -5.19    -5.36
+gain_db        17.09    16.46    17.21    12.40    14.54    19.27    19.09
+peaking_db     2.82     2.92     2.76     3.93     3.61     2.16     2.04
+gain_low_db    18.17    18.69    17.27    17.36    16.79    19.02    17.54
+nf_db          4.52     4.01     5.33     4.96     6.05     3.38     4.81
+iip3_dbm       -7.70    -7.54    -8.77    -6.65    -6.78    -8.76    -11.33
+idd_ma         4.16     3.39     5.48     2.06     3.81     4.95     7.35
+ipd_ua         0.003    0.0005   0.292    0.0001   0.140    0.002    0.809
+ibody_ua       0.001    7e-07    0.616    9e-07    0.744    5e-07    0.508
+vj_pd_mv       17.6     0.0003   16.9     0.0001   15.4     0.001    11.8
 =============  =======  =======  =======  =======  =======  =======  =======
 
 IIP3 is taken from two tones of -40 and -35 dBm, where the third-order
-products rise 3.0 to 3.1 dB per dB. At ff_hot it is -11.7 dBm
-(``signoff sim signoff/lna.toml ip3 --schematic --corner ff_hot``).
+products rise 2.97 to 3.11 dB per dB.
 
 
 3 Findings
 ==========
 
 The supply current follows the constant-gm reference, which in moderate
-inversion draws more current hot. The chain draws 1.77 times its tt current
-at ff_hot (7.59 against 4.30 mA) and half of it at ss_cold, which confirms
+inversion draws more current hot. The chain draws 1.76 times its tt current
+at ff_hot (7.35 against 4.16 mA) and half of it at ss_cold, which confirms
 the case of DR16. The tt budget must therefore come from ff_hot.
 
 The stage sources need headroom above the rail. At ss_cold the unit needs a
@@ -110,18 +117,26 @@ than by the reference. Gain at ss_cold is the binding row of the gain.
 The body dividers hang from the stage rails with 0.42 of the rail on each
 junction, so the forward bias rises where the rail rises, at the slow and
 cold corners, and the junctions limit it at the hot ones. The largest
-junction current is 0.76 uA at ss_hot.
+junction current is 0.74 uA at ss_hot.
 
 S11 is the row furthest from its limit. It is best in attempt 2, with B of
 5 units, and worst with B of 8 units, so the gate capacitance of B, sized
 for noise, sets the match. S11 and NF pull B in opposite directions.
 
-The gain step moves the gain by only about 3 dB, because RG of 600 ohm
-across RD of 600 ohm is in series with the feedback loop of D. RG is not
-sized yet.
+The gain step moves the gain by 1 to 4 dB, far less than the ratio
+RD/(RD || RG) of 12 dB. The loop gain of D is too low for RD to set the
+transimpedance, so the current of B and C2 divides between the input of D
+and their own output resistance, and a smaller RD also takes a larger share
+of it. The low-gain window needs a D with much more loop gain.
 
-Power-down draws 1.50 uA at ff_hot, the leakage of the stage sources whose
-gates are pulled to VDD. The sources are not stacked yet.
+In the first netlist of the study the rails were pulled to VSS in
+power-down, and the design drew 1.50 uA at ff_hot. The pull-downs carried
+the leakage of the stage sources, and the reference's NMOS MR2 leaked
+through the pull-up of its gate line. The rails now float in power-down
+instead, and the reference resistor sits under a switch, which gives
+0.81 uA. A series switch above each source, tried with the pull-downs in
+place, left the current above 1 uA and cost gain at ss_cold, so it was left
+out.
 
 
 4 Not built yet

@@ -42,6 +42,11 @@ namespace eval ::fan::lna {
     variable logic_p   {w 1.0  l 0.13}
     variable switch_n  {w 2.0  l 0.13}
     variable switch_p  {w 4.0  l 0.13}
+
+    # transmission gate of the gain step, wide so that RG and not the gate
+    # sets the low step
+    variable gain_n    {w 8.0  l 0.13}
+    variable gain_p    {w 16.0 l 0.13}
 }
 
 # ----------------------------------------------------------------------------
@@ -204,7 +209,8 @@ proc ::fan::lna::netlist {design} {
     lappend out "" "* constant-gm reference with its start-up, off while ENI is low"
     lappend out [mos MR1 sg13_lv_nmos NR1 NR1 VSS VSS $reference_w $reference_l]
     lappend out [mos MR2 sg13_lv_nmos NBP NR1 NRS VSS [expr {$ratio * $reference_w}] $reference_l $ratio]
-    lappend out {*}[resistor RREF NRS VSS [dict get $reference rref_ohm] 0.5]
+    lappend out [mos MRSW sg13_lv_nmos NRS ENI NRR VSS [dict get $switch_n w] [dict get $switch_n l]]
+    lappend out {*}[resistor RREF NRR VSS [dict get $reference rref_ohm] 0.5]
     lappend out [mos MR3 sg13_lv_pmos NR1 NBP VDD VDD $pmos_w $mirror_l 2]
     lappend out [mos MR4 sg13_lv_pmos NBP NBP VDD VDD $pmos_w $mirror_l 2]
     lappend out [mos MS1 sg13_lv_nmos NBP NSU VSS VSS 0.3 1.0]
@@ -215,7 +221,7 @@ proc ::fan::lna::netlist {design} {
     lappend out [mos MOFF2 sg13_lv_nmos NR1 ENB VSS VSS [dict get $switch_n w] [dict get $switch_n l]]
 
     # stage rails: MR4 carries the reference current in two fingers
-    lappend out "" "* stage rails: a PMOS source a stage, mirrored from the reference"
+    lappend out "" "* stage rails: a switched PMOS source a stage, mirrored from the reference"
     set per_ua [expr {[dict get $reference current_ua] / 2.0}]
     foreach {stage in output diode} $order {
         set suffix [string toupper $stage]
@@ -224,8 +230,6 @@ proc ::fan::lna::netlist {design} {
         set fingers [expr {max(1, round($current / $per_ua))}]
         lappend out [mos MS$suffix sg13_lv_pmos VDD$suffix NBP VDD VDD \
             [expr {$fingers * $pmos_w / 2.0}] $mirror_l $fingers]
-        lappend out [mos MOFF$suffix sg13_lv_nmos VDD$suffix ENB VSS VSS \
-            [dict get $switch_n w] [dict get $switch_n l]]
         lappend out {*}[capacitor CR$suffix VDD$suffix VSS [expr {$units * [dict get $rail bypass_pf]}] \
             [expr {max(1, round($units))}]]
     }
@@ -249,8 +253,8 @@ proc ::fan::lna::netlist {design} {
     lappend out {*}[resistor RF Y X [dict get $feedback rf_ohm] $fw]
     lappend out {*}[resistor RD RFOUT S [dict get $feedback rd_ohm] $fw]
     lappend out {*}[resistor RG RFOUT NG [dict get $feedback rg_ohm] $fw]
-    lappend out [mos TGNG sg13_lv_nmos NG GAIN S VSS [dict get $switch_n w] [dict get $switch_n l]]
-    lappend out [mos TGPG sg13_lv_pmos NG GAINB S VDD [dict get $switch_p w] [dict get $switch_p l]]
+    lappend out [mos TGNG sg13_lv_nmos NG GAIN S VSS [dict get $::fan::lna::gain_n w] [dict get $::fan::lna::gain_n l] 2]
+    lappend out [mos TGPG sg13_lv_pmos NG GAINB S VDD [dict get $::fan::lna::gain_p w] [dict get $::fan::lna::gain_p l] 4]
 
     # body dividers
     foreach {stage in output diode} $order {
