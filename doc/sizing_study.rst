@@ -20,8 +20,9 @@ source a stage rail, mirrored from a constant-gm reference with an rppd
 resistor, each rail bypassed by cap_cmim. EN and PD switch the reference
 and pull the rails to VSS, and PD overrides EN. The regulated rail with a
 replica and an error amplifier and the single non-inverting C path are not
-built yet, and neither is the solver, so the choice between the schemes
-and between the C paths is still open.
+built yet, so the choice between the schemes and between the C paths is
+still open. ``fanlnasizer solve`` predicts the figures of a sizing from the
+tables (section 3), but it does not size yet.
 
 ``fanlnasizer netlist -sizes FILE`` writes sch/lna.spice from a sizing file,
 and ``fanlnasizer corners`` runs the sp, noise, dc and ip3 testbenches at
@@ -101,7 +102,43 @@ IIP3 is taken from two tones of -40 and -35 dBm, where the third-order
 products rise 2.97 to 3.11 dB per dB.
 
 
-3 Findings
+3 Prediction against simulation
+===============================
+
+``fanlnasizer solve`` predicts the figures of a sizing file from the
+tables. Each stage is a unit inverter scaled by its units, biased at the
+rail that gives it its unit current, or at the 1.1 V rail_max of
+specs/lna.spec when the current needs more. Its gm, gds and capacitances
+come from the device tables at the trip point. A nodal analysis of the
+high-gain step at 3, 4 and 5 GHz gives S11, gain and NF, with channel
+noise of 4kT gm at the corner's temperature and the thermal noise of RF and
+RD. The table below sets the prediction for attempt 5 against the
+simulation of section 2.
+
+=========  ==============  ==============  ==============  ==============
+Corner     S11 (dB)        Gain (dB)       NF (dB)         Idd (mA)
+           predicted, sim  predicted, sim  predicted, sim  predicted, sim
+=========  ==============  ==============  ==============  ==============
+tt         -5.01, -4.99    17.12, 17.09    4.35, 4.52      3.96, 4.16
+tt_cold    -4.74, -4.87    15.00, 16.46    4.22, 4.01      2.77, 3.39
+tt_hot     -5.37, -5.10    18.94, 17.21    4.60, 5.33      6.22, 5.48
+ss_cold    -4.26, -4.65    6.45, 12.40     6.76, 4.96      1.18, 2.06
+ss_hot     -4.70, -4.88    14.25, 14.54    5.93, 6.05      3.52, 3.81
+ff_cold    -5.53, -5.19    20.59, 19.27    2.98, 3.38      5.36, 4.95
+ff_hot     -5.67, -5.36    22.34, 19.09    3.71, 4.81      9.88, 7.35
+=========  ==============  ==============  ==============  ==============
+
+At tt the prediction lies within 0.2 dB of the simulation in every
+figure. At the other corners the current is the error. The stage sources
+of attempt 5 run partly in their linear region, so the simulated rail rises
+above 1.1 V at ss_cold and falls below it at ff_hot, where the reference
+current limits it. The solver does not model the sources or the law of the
+reference yet, which is the case of DR16. Its condition (1) asks for
+0.84 mS in C2 at tt, 0.18 units against the 0.25 units of the smallest
+tile. The refinement with at most eight ngspice runs is not built yet.
+
+
+4 Findings
 ==========
 
 The supply current follows the constant-gm reference, which in moderate
@@ -139,12 +176,13 @@ place, left the current above 1 uA and cost gain at ss_cold, so it was left
 out.
 
 
-4 Not built yet
+5 Not built yet
 ===============
 
 The items below are still to come, in the order of the plan.
 
-- The solver of section 4 of the architecture, with its predicted figures.
+- The sizing part of the solver, with the law of the reference, the
+  stage sources and the refinement by ngspice runs.
 - The regulated rail with a replica inverter and an error amplifier.
 - The single non-inverting C path.
 - sch/lna_klayout.spice with one isolbox for each NMOS tile, which needs

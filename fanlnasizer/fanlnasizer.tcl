@@ -13,10 +13,11 @@ namespace eval ::fan {
         benches "benches ?-spec FILE? ?-limits FILE? ?-out DIR?      sp, noise and ip3 decks of the lna"
         netlist "netlist ?-sizes FILE? ?-netlist FILE?                schematic netlist of the LNA"
         corners "corners ?-benches LIST? ?-out DIR?                  every bench at every corner, schematic"
+        solve   "solve ?-sizes FILE? ?-tables DIR? ?-corners LIST?    small-signal prediction from the tables"
     }
 }
 
-foreach part {spec kit limits jobs cell netlist place tables divider check report lna benches corners} {
+foreach part {spec kit limits jobs cell netlist place tables divider check report lna benches corners solve} {
     source [file join $::fan::home $part.tcl]
 }
 

@@ -95,12 +95,17 @@ proc ::fan::report::at_bias {table vbs} {
         columns [dict get $table columns] rows $rows]
 }
 
-# gm, ID, gm/ID and fT of a tile of width w at one bias.
+# gm, ID, gm/ID, fT, gds and the capacitances of a tile of width w at one
+# bias.
 proc ::fan::report::device {table vbs vgs w} {
     set bias [at_bias $table $vbs]
     set id [expr {[along $bias vgs $vgs id_w] * $w}]
     set gm_id [along $bias vgs $vgs gm_id]
-    return [dict create id $id gm [expr {$gm_id * $id}] gm_id $gm_id ft [along $bias vgs $vgs ft]]
+    return [dict create id $id gm [expr {$gm_id * $id}] gm_id $gm_id ft [along $bias vgs $vgs ft] \
+        gds [expr {[along $bias vgs $vgs gds_id] * $id}] \
+        cgg [expr {[along $bias vgs $vgs cgg_w] * $w}] \
+        cgd [expr {[along $bias vgs $vgs cgd_w] * $w}] \
+        cdb [expr {[along $bias vgs $vgs cdb_w] * $w}]]
 }
 
 # The least and greatest of {corner value} pairs, each as {corner value}.

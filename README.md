@@ -6,7 +6,7 @@ The tool is a Tcl program run by tclsh. It writes the schematic netlists and a p
 
 ## 1 State
 
-The unit cell `sfbb_inv`, from which every stage will be tiled, is built through layout, extraction and sign-off, and its datasheet is doc/sfbb_inv.rst. The tool also writes device, junction and inverter tables at every corner and solves the body divider from them (doc/tables.rst). The amplifier has a first schematic (sch/lna.spice, from specs/lna_sizes.spec) with a current source a stage rail fed from a constant-gm reference, and its sp, noise, dc and ip3 testbenches run at every corner. It misses S11, gain at ss_cold, NF, IIP3 at ff_hot, the low-gain window and the power-down current (doc/sizing_study.rst). Its layout, the control register and its testbench are not built yet. Every item that is not met stands in `signoff/pending` with its reason.
+The unit cell `sfbb_inv`, from which every stage will be tiled, is built through layout, extraction and sign-off, and its datasheet is doc/sfbb_inv.rst. The tool also writes device, junction and inverter tables at every corner and solves the body divider from them (doc/tables.rst). The amplifier has a first schematic (sch/lna.spice, from specs/lna_sizes.spec) with a current source a stage rail fed from a constant-gm reference, and its sp, noise, dc and ip3 testbenches run at every corner. It misses S11, gain at ss_cold, NF, IIP3 at ff_hot and the low-gain window (doc/sizing_study.rst). `fanlnasizer solve` predicts its figures from the tables but does not size it yet. Its layout, the control register and its testbench are not built yet. Every item that is not met stands in `signoff/pending` with its reason.
 
 The cell is described below.
 
@@ -44,6 +44,7 @@ The steps can also be run one by one:
     fanlnasizer/fanlnasizer check specs/lna.spec               # design targets against signoff/lna.limits.toml
     fanlnasizer/fanlnasizer netlist                            # sch/lna.spice from specs/lna_sizes.spec
     fanlnasizer/fanlnasizer benches                            # benches/lna_sp.sp, lna_noise.sp, lna_ip3.sp
+    fanlnasizer/fanlnasizer solve                              # predicted S11, gain, NF and current from the tables
     fanlnasizer/fanlnasizer corners                            # every LNA bench at every corner, schematic
     specs/study/run.sh                                         # the study attempts at every corner
     make lvs-klayout                                           # the kit's run_lvs.py on every cell
