@@ -137,6 +137,25 @@ reference yet, which is the case of DR16. Its condition (1) asks for
 0.84 mS in C2 at tt, 0.18 units against the 0.25 units of the smallest
 tile. The refinement with at most eight ngspice runs is not built yet.
 
+The prediction also splits F - 1 by source. For attempt 5 at tt, stage B
+gives 0.87 of it at 3 GHz and 1.08 at 5 GHz, stage D 0.12 and 0.34, RF
+0.10 and 0.08, and the residual of A, the C path and RD together less than
+0.2 (``fanlnasizer solve``, last lines of build/solve/predicted.txt). The
+noise of A is cancelled, and the noise of B itself sets NF.
+
+``fanlnasizer solve -search`` scans stage sizes with C2 from condition (1)
+and ranks them by their excess over rows s11, gain, nf and idd. Because the
+prediction holds only at tt, the scan below was run at tt alone:
+
+    fanlnasizer/fanlnasizer solve -corners tt -search "a {3 4 5} b {4 6 8} c1 {1 2} l {0.25 0.5} d {3 5} rf {200 300 500}"
+
+Of its 216 candidates, the only one with NF at or below 4.5 dB and gain of
+at least 14 dB has S11 of -5.4 dB (A 3, B 8, C1 2, L 0.5, C2 0.25, D 5,
+RF 500 ohm). The candidates with S11 at or below -9 dB have NF of 6.5 dB
+and more, and those at or below -10 dB (B of 4 units) have NF of 7.8 dB.
+The gate capacitance of B that a low NF needs is what spoils the match, at
+tt already.
+
 
 4 Findings
 ==========

@@ -202,23 +202,27 @@ proc ::fan::solve::point {models circuit frequency temp} {
     set kelvin [expr {$temp + 273.15}]
     set sources {}
     foreach {stage input output} $stages {
-        lappend sources [list $output "" [expr {4.0 * $boltzmann * $kelvin * $gamma * [dict get $models $stage gm]}]]
+        lappend sources $stage [list $output "" [expr {4.0 * $boltzmann * $kelvin * $gamma * [dict get $models $stage gm]}]]
     }
-    lappend sources [list Y X [expr {4.0 * $boltzmann * $kelvin / [dict get $circuit rf]}]]
-    lappend sources [list OUT S [expr {4.0 * $boltzmann * $kelvin / [dict get $circuit rd]}]]
+    lappend sources rf [list Y X [expr {4.0 * $boltzmann * $kelvin / [dict get $circuit rf]}]]
+    lappend sources rd [list OUT S [expr {4.0 * $boltzmann * $kelvin / [dict get $circuit rd]}]]
+    set reference [expr {4.0 * $boltzmann * $t0 * $rs * [abs2 $vout]}]
     set noise 0.0
-    foreach source $sources {
+    set terms [dict create]
+    foreach {name source} $sources {
         lassign $source a b density
         set rhs $zero
         lset rhs [dict get $index $a] {1.0 0.0}
         if {$b ne ""} {
             lset rhs [dict get $index $b] {-1.0 0.0}
         }
-        set noise [expr {$noise + [abs2 [lindex [linear $matrix $rhs] $out]] * $density}]
+        set part [expr {[abs2 [lindex [linear $matrix $rhs] $out]] * $density}]
+        set noise [expr {$noise + $part}]
+        dict set terms $name [expr {$part / $reference}]
     }
-    set nf [expr {10.0 * log10(1.0 + $noise / (4.0 * $boltzmann * $t0 * $rs * [abs2 $vout]))}]
+    set nf [expr {10.0 * log10(1.0 + $noise / $reference)}]
     return [dict create gain_db [expr {10.0 * log10([abs2 $gain])}] \
-        s11_db [expr {10.0 * log10([abs2 $gamma_in])}] nf_db $nf]
+        s11_db [expr {10.0 * log10([abs2 $gamma_in])}] nf_db $nf terms $terms]
 }
 
 # ----------------------------------------------------------------------------
@@ -294,18 +298,78 @@ proc ::fan::solve::corner_figures {folder corner sizes targets} {
 }
 
 # ----------------------------------------------------------------------------
+#  Search
+# ----------------------------------------------------------------------------
+
+# How far a set of worst-corner figures lies outside the rows, as a sum of
+# the excess of each row in its own unit (dB, mA).  Zero means every row is
+# met.
+proc ::fan::solve::excess {figures bounds} {
+    set total 0.0
+    foreach {key sense limit} $bounds {
+        if {![dict exists $figures $key]} {
+            error "no figure '$key' to judge"
+        }
+        set value [dict get $figures $key]
+        set over [expr {$sense eq "max" ? $value - $limit : $limit - $value}]
+        if {$over > 0} {
+            set total [expr {$total + $over}]
+        }
+    }
+    return $total
+}
+
+# The candidate of least excess from {name excess} pairs, the first of
+# equals kept.
+proc ::fan::solve::least {candidates} {
+    if {[llength $candidates] == 0} {
+        error "no candidates to compare"
+    }
+    set best [lindex $candidates 0]
+    foreach candidate [lrange $candidates 1 end] {
+        if {[lindex $candidate 1] < [lindex $best 1]} {
+            set best $candidate
+        }
+    }
+    return $best
+}
+
+# Worst figures of a sizing over the corners.
+proc ::fan::solve::worst_figures {folder corners sizes targets} {
+    set rows [dict create]
+    foreach corner $corners {
+        dict set rows [dict get $corner name] [corner_figures $folder $corner $sizes $targets]
+    }
+    set result [dict create]
+    foreach {key sense} {s11_db max gain_db min nf_db max idd_ma max} {
+        set pairs {}
+        dict for {name figures} $rows {
+            lappend pairs [list $name [dict get $figures $key]]
+        }
+        dict set result $key [lindex [worst $pairs $sense] 1]
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
 #  Step
 # ----------------------------------------------------------------------------
 
 proc ::fan::solve::run {args} {
     set options [::fan::options $args {
         -sizes specs/lna_sizes.spec  -tables build/tables  -corners all  -out build/solve
-    } "solve ?-sizes FILE? ?-tables DIR? ?-corners LIST? ?-out DIR?"]
+        -search ""
+    } "solve ?-sizes FILE? ?-tables DIR? ?-corners LIST? ?-out DIR? ?-search {a LIST b LIST c1 LIST l LIST d LIST rf LIST}?"]
     set sizes [::fan::lna::design [dict get $options sizes]]
     set checked [::fan::check::targets [dict get $sizes targets]]
     set targets [dict get $checked params]
     set corners [::fan::limits::select [dict get $checked corners] [dict get $options corners]]
     set folder [dict get $options tables]
+    if {[dict get $options search] ne ""} {
+        search $folder $corners $sizes $targets [dict get $checked limits] \
+            [dict get $options search] [dict get $options out]
+        return
+    }
 
     set lines {}
     lappend lines [format "%-9s %7s %7s %9s %9s %9s" corner rail_v idd_ma s11_db gain_db nf_db]
@@ -337,7 +401,86 @@ proc ::fan::solve::run {args} {
     lappend lines [format "condition (1) at %s: gmC2 %.2f mS cancels A, %.2f units of C2 against %g in the sizing" \
         [dict get [lindex $corners 0] name] [expr {$gm_c2 * 1e3}] [expr {$gm_c2 / $per_unit}] [dict get $sizes stages c2]]
 
+    # noise terms at the band edges of the first corner, as parts of F - 1
+    set first_corner [lindex $corners 0]
+    set circuit [dict create rs [dict get $targets source ohm] \
+        cin [expr {[dict get $sizes input cin_pf] * 1e-12}] \
+        rf [dict get $sizes feedback rf_ohm] rd [dict get $sizes feedback rd_ohm] \
+        cload [expr {[dict get $targets load cload_ff] * 1e-15}]]
+    foreach frequency {3e9 5e9} {
+        set terms [dict get [point $first [dict get $circuit] $frequency [dict get $first_corner temp]] terms]
+        set line [format "noise at %s, %g GHz, F - 1:" [dict get $first_corner name] [expr {$frequency / 1e9}]]
+        dict for {name value} $terms {
+            append line [format " %s %.3f" $name $value]
+        }
+        lappend lines $line
+    }
+
     set text [join $lines "\n"]
     ::fan::write [file join [dict get $options out] predicted.txt] $text
     puts $text
+}
+
+# Every combination of stage A, B, C1, L and D units and RF from the lists,
+# with C2 from condition (1) at the first corner in whole quarter units,
+# judged at the corners by the excess over rows s11, gain, nf and idd.
+# Prints the ten best and writes the table.
+proc ::fan::solve::search {folder corners sizes targets limits grid out} {
+    foreach key [dict keys $grid] {
+        if {$key ni {a b c1 l d rf}} {
+            error "-search takes lists of a, b, c1, l, d and rf, not '$key'"
+        }
+    }
+    foreach key {a b c1 l d rf} {
+        if {![dict exists $grid $key]} {
+            dict set grid $key [expr {$key eq "rf" ? [dict get $sizes feedback rf_ohm] : [dict get $sizes stages $key]}]
+        }
+        foreach value [dict get $grid $key] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "-search $key holds '$value', which is no number above zero"
+            }
+        }
+    }
+    set bounds [list s11_db max [::fan::limits::bound $limits s11 max] \
+        gain_db min [::fan::limits::bound $limits gain min] \
+        nf_db max [::fan::limits::bound $limits nf max] \
+        idd_ma max [::fan::limits::bound $limits idd max]]
+    # gm of one unit at the first corner, for C2 from condition (1)
+    set unit_design [dict create nmos [dict create w [dict get $sizes unit nmos_w]] \
+        pmos [dict create w [dict get $sizes unit pmos_w]]]
+    set unit_gm [dict get [stage $folder [lindex $corners 0] $unit_design 1.0 \
+        [expr {[dict get $sizes rail unit_ua] * 1e-3}] [dict get $targets supply rail_max]] gm]
+    set rs [dict get $targets source ohm]
+
+    set results {}
+    foreach a [dict get $grid a] {
+     foreach b [dict get $grid b] {
+      foreach c1 [dict get $grid c1] {
+       foreach l [dict get $grid l] {
+        foreach d [dict get $grid d] {
+         foreach rf [dict get $grid rf] {
+            set gm_c2 [cancel_gm [expr {$b * $unit_gm}] [expr {$c1 * $unit_gm}] [expr {$l * $unit_gm}] $rf $rs]
+            set c2 [expr {max(0.25, round(4.0 * $gm_c2 / $unit_gm) / 4.0)}]
+            set candidate $sizes
+            foreach {key value} [list a $a b $b c1 $c1 l $l c2 $c2 d $d] {
+                dict set candidate stages $key $value
+            }
+            dict set candidate feedback rf_ohm $rf
+            set figures [worst_figures $folder $corners $candidate $targets]
+            lappend results [list "a $a b $b c1 $c1 l $l c2 $c2 d $d rf $rf" [excess $figures $bounds] $figures]
+         }
+        }
+       }
+      }
+     }
+    }
+    set lines [list [format "%-46s %7s %8s %8s %8s %8s" candidate excess s11_db gain_db nf_db idd_ma]]
+    foreach result [lsort -real -index 1 $results] {
+        lassign $result name total figures
+        lappend lines [format "%-46s %7.2f %8.2f %8.2f %8.2f %8.2f" $name $total \
+            [dict get $figures s11_db] [dict get $figures gain_db] [dict get $figures nf_db] [dict get $figures idd_ma]]
+    }
+    ::fan::write [file join $out search.txt] [join $lines "\n"]
+    puts [join [lrange $lines 0 10] "\n"]
+    puts "fanlnasizer solve: [llength $results] candidates at [llength $corners] corners, best [lindex [least [lmap r $results {lrange $r 0 1}]] 0]"
 }

@@ -199,9 +199,23 @@ proc ::fan::tables::write_table {path header columns rows} {
 # Reads a table back: returns a dictionary of its header entries, columns
 # and rows.  A short, long or garbled table stops with the file and line.
 proc ::fan::tables::load {path {expected {}}} {
+    variable loaded
     if {![file readable $path]} {
         error "$path:0: missing table"
     }
+
+    # A table read once in a run is kept, keyed by its path and the time of
+    # its last change.
+    set key [list [file normalize $path] [file mtime $path] $expected]
+    if {[info exists loaded] && [dict exists $loaded $key]} {
+        return [dict get $loaded $key]
+    }
+    set table [read_table $path $expected]
+    dict set loaded $key $table
+    return $table
+}
+
+proc ::fan::tables::read_table {path expected} {
     set handle [open $path r]
     set text [read $handle]
     close $handle

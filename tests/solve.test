@@ -113,4 +113,52 @@ test solve-against-simulation {predicted S11, gain and NF at tt lie within 1 dB 
     set result
 } -result {s11_db agree gain_db agree nf_db agree}
 
+# ----------------------------------------------------------------------------
+#  Search
+# ----------------------------------------------------------------------------
+
+set ::bounds {s11_db max -10 gain_db min 14 nf_db max 4.5 idd_ma max 8}
+
+test excess-met {figures on every limit have no excess} -body {
+    ::fan::solve::excess {s11_db -10 gain_db 14 nf_db 4.5 idd_ma 8} $::bounds
+} -result 0.0
+
+test excess-past-each {figures just past each limit add up their excess} -body {
+    set result {}
+    foreach {key value} {s11_db -9.99 gain_db 13.99 nf_db 4.51 idd_ma 8.01} {
+        set figures [dict create s11_db -10 gain_db 14 nf_db 4.5 idd_ma 8]
+        dict set figures $key $value
+        lappend result $key [format %.2f [::fan::solve::excess $figures $::bounds]]
+    }
+    set result
+} -result {s11_db 0.01 gain_db 0.01 nf_db 0.01 idd_ma 0.01}
+
+test excess-missing {a figure that is not there stops} -body {
+    ::fan::solve::excess {s11_db -10 gain_db 14 nf_db 4.5} $::bounds
+} -returnCodes error -result {no figure 'idd_ma' to judge}
+
+test least-first {the least excess wins when it comes first} -body {
+    ::fan::solve::least {{one 0.5} {two 2.7} {three 1.1}}
+} -result {one 0.5}
+
+test least-last {the least excess wins when it comes last} -body {
+    ::fan::solve::least {{three 1.1} {two 2.7} {one 0.5}}
+} -result {one 0.5}
+
+test search-garbled {a search list with a word in it stops} -body {
+    run_tool solve -tables [typical_tables] -corners tt -out [scratch solve_search_garbled] -search {b {4 6x}}
+} -result {1 {fanlnasizer solve: -search b holds '6x', which is no number above zero}}
+
+test search-unknown {a search key that is no stage or RF stops} -body {
+    run_tool solve -tables [typical_tables] -corners tt -out [scratch solve_search_unknown] -search {c2 {1}}
+} -result {1 {fanlnasizer solve: -search takes lists of a, b, c1, l, d and rf, not 'c2'}}
+
+test search-order {the search lists the candidate of least excess first} -body {
+    set out [scratch solve_search]
+    lassign [run_tool solve -tables [typical_tables] -corners tt -out $out -search {b {2 8}}] status output
+    set lines [split [string trim [read [open [file join $out search.txt]]]] "\n"]
+    set excesses [lmap line [lrange $lines 1 end] {lindex $line end-4}]
+    list $status [llength $excesses] [expr {[lindex $excesses 0] <= [lindex $excesses 1]}]
+} -result {0 2 1}
+
 cleanupTests
