@@ -384,32 +384,31 @@ proc ::body_dc::junction_biases {picked values} {
     return $result
 }
 
-# The entry of largest magnitude of {device terminal amps}.
-proc ::body_dc::largest_current {currents} {
-    if {[llength $currents] == 0} {
-        error "no junction current to compare"
+# The entry whose element at index is greatest, by magnitude when asked;
+# what names the entries in the error for an empty list.
+proc ::body_dc::greatest {entries index what {magnitude 0}} {
+    if {[llength $entries] == 0} {
+        error "no $what to compare"
     }
-    set best [lindex $currents 0]
-    foreach entry [lrange $currents 1 end] {
-        if {abs([lindex $entry 2]) > abs([lindex $best 2])} {
+    set best [lindex $entries 0]
+    foreach entry [lrange $entries 1 end] {
+        set value [lindex $entry $index]
+        set top [lindex $best $index]
+        if {$magnitude ? abs($value) > abs($top) : $value > $top} {
             set best $entry
         }
     }
     return $best
 }
 
+# The entry of largest magnitude of {device terminal amps}.
+proc ::body_dc::largest_current {currents} {
+    return [greatest $currents 2 "junction current" 1]
+}
+
 # The entry of largest signed value of {device junction volts}.
 proc ::body_dc::largest_forward {biases} {
-    if {[llength $biases] == 0} {
-        error "no junction bias to compare"
-    }
-    set best [lindex $biases 0]
-    foreach entry [lrange $biases 1 end] {
-        if {[lindex $entry 2] > [lindex $best 2]} {
-            set best $entry
-        }
-    }
-    return $best
+    return [greatest $biases 2 "junction bias"]
 }
 
 # ----------------------------------------------------------------------------

@@ -71,16 +71,7 @@ proc ::lna_dc::supply_current {values} {
 # The entry of larger signed current of {state amps}, so that a PD that
 # fails to override EN shows.
 proc ::lna_dc::larger_supply {currents} {
-    if {[llength $currents] == 0} {
-        error "no supply current to compare"
-    }
-    set best [lindex $currents 0]
-    foreach entry [lrange $currents 1 end] {
-        if {[lindex $entry 1] > [lindex $best 1]} {
-            set best $entry
-        }
-    }
-    return $best
+    return [::body_dc::greatest $currents 1 "supply current"]
 }
 
 # ----------------------------------------------------------------------------
