@@ -80,17 +80,25 @@ proc ::fan::cell::segments {vdd vbs current_ua segment_ohm} {
 # The resistor chain in order from VDD to VSS.  RM is split in two equal
 # halves so that the transmission gate sits at the middle of the string.
 proc ::fan::cell::chain {design} {
+    return [string_chain [dict get $design divider rt] [dict get $design divider rm] \
+        [dict get $design divider rb] VDD]
+}
+
+# The segments of a divider string from its top node to VSS as
+# {name from to}: rt segments to BP, rm in two halves through MP and MN, rb
+# from BN.  Each node and segment name carries the suffix of its stage.
+proc ::fan::cell::string_chain {rt rm rb top {suffix ""}} {
     set chain {}
-    set half [expr {[dict get $design divider rm] / 2}]
+    set half [expr {$rm / 2}]
     foreach {name count from to} [list \
-            RT  [dict get $design divider rt] VDD BP \
-            RMP $half                         BP  MP \
-            RMN $half                         MN  BN \
-            RB  [dict get $design divider rb] BN  VSS] {
+            RT  $rt   $top        BP$suffix \
+            RMP $half BP$suffix   MP$suffix \
+            RMN $half MN$suffix   BN$suffix \
+            RB  $rb   BN$suffix   VSS] {
         for {set index 1} {$index <= $count} {incr index} {
-            set a [expr {$index == 1 ? $from : "${name}_[expr {$index - 1}]"}]
-            set b [expr {$index == $count ? $to : "${name}_$index"}]
-            lappend chain [list X$name$index $a $b]
+            set a [expr {$index == 1 ? $from : "${name}${suffix}_[expr {$index - 1}]"}]
+            set b [expr {$index == $count ? $to : "${name}${suffix}_$index"}]
+            lappend chain [list X$name$suffix$index $a $b]
         }
     }
     return $chain

@@ -110,22 +110,9 @@ proc ::fan::divider::largest {state} {
     return [list $best $where]
 }
 
-# The corner whose value under key is greatest, from {corner value} pairs.
+# The corner of greatest value from {corner value} pairs.
 proc ::fan::divider::worst {pairs} {
-    if {[llength $pairs] == 0} {
-        error "no corners to compare"
-    }
-    set best ""
-    foreach pair $pairs {
-        lassign $pair corner value
-        if {![string is double -strict $value]} {
-            error "corner '$corner' has no number, '$value'"
-        }
-        if {$best eq "" || $value > [lindex $best 1]} {
-            set best $pair
-        }
-    }
-    return $best
+    return [::fan::worst $pairs max]
 }
 
 proc ::fan::divider::run {args} {

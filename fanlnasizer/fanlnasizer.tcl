@@ -48,6 +48,28 @@ proc ::fan::options {arguments defaults usage} {
     return $result
 }
 
+# The most extreme of {corner value} pairs: the greatest for max, the least
+# for min, the first of equals kept.
+proc ::fan::worst {pairs sense} {
+    if {$sense ni {max min}} {
+        error "worst takes max or min, not '$sense'"
+    }
+    if {[llength $pairs] == 0} {
+        error "no corners to compare"
+    }
+    set best ""
+    foreach pair $pairs {
+        lassign $pair corner value
+        if {![string is double -strict $value]} {
+            error "corner '$corner' has no number, '$value'"
+        }
+        if {$best eq "" || ($sense eq "max" ? $value > [lindex $best 1] : $value < [lindex $best 1])} {
+            set best $pair
+        }
+    }
+    return $best
+}
+
 proc ::fan::usage {} {
     variable steps
     set text "usage: fanlnasizer STEP ?options?\n"

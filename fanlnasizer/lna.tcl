@@ -144,26 +144,21 @@ proc ::fan::lna::logic_inverter {name in out} {
 }
 
 # The body divider of one stage, hung from its rail: RT to BP, RM split by
-# a transmission gate that PD opens, RB from BN to VSS.
-proc ::fan::lna::divider {design stage rail} {
+# a transmission gate that PD opens, RB from BN to VSS.  The segment counts
+# are those of the unit cell for the design's bias at the supply vdd.
+proc ::fan::lna::divider {design stage rail vdd} {
     set body [dict get $design body]
     set w [dict get $body w]
     set l [dict get $body l]
     set segment [::fan::kit::rppd_ohm $w $l]
-    set vdd [dict get [::fan::check::targets [dict get $design targets]] params supply vdd]
     lassign [::fan::cell::segments $vdd [dict get $body vbs] [dict get $body divider_ua] $segment] outer middle
-    set half [expr {$middle / 2}]
     set suffix [string toupper $stage]
     set bp BP$suffix
     set bn BN$suffix
     set lines {}
-    foreach {name count from to} [list RT $outer $rail $bp RMP $half $bp MP$suffix \
-            RMN $half MN$suffix $bn RB $outer $bn VSS] {
-        for {set index 1} {$index <= $count} {incr index} {
-            set a [expr {$index == 1 ? $from : "${name}${suffix}_[expr {$index - 1}]"}]
-            set b [expr {$index == $count ? $to : "${name}${suffix}_$index"}]
-            lappend lines [format "X%-8s %-6s %-6s VSS    rppd w=%s l=%s" $name$suffix$index $a $b [um $w] [um $l]]
-        }
+    foreach link [::fan::cell::string_chain $outer $middle $outer $rail $suffix] {
+        lassign $link name a b
+        lappend lines [format "%-9s %-6s %-6s VSS    rppd w=%s l=%s" $name $a $b [um $w] [um $l]]
     }
     lappend lines [mos TGN$suffix sg13_lv_nmos MP$suffix PDB MN$suffix $bn 2.0 0.5]
     lappend lines [mos TGP$suffix sg13_lv_pmos MP$suffix PD MN$suffix $bp 4.0 0.5]
@@ -221,7 +216,7 @@ proc ::fan::lna::netlist {design} {
     lappend out [mos MOFF2 sg13_lv_nmos NR1 ENB VSS VSS [dict get $switch_n w] [dict get $switch_n l]]
 
     # stage rails: MR4 carries the reference current in two fingers
-    lappend out "" "* stage rails: a switched PMOS source a stage, mirrored from the reference"
+    lappend out "" "* stage rails: a PMOS source a stage, mirrored from the reference"
     set per_ua [expr {[dict get $reference current_ua] / 2.0}]
     foreach {stage in output diode} $order {
         set suffix [string toupper $stage]
@@ -237,7 +232,7 @@ proc ::fan::lna::netlist {design} {
     # signal path
     lappend out "" "* input DC block, bottom plate on RFIN"
     lappend out {*}[capacitor CIN X RFIN [dict get $design input cin_pf] [dict get $design input pieces]]
-    lappend out "" "* stages A, B, C1, L, C2, D, each NMOS in its own isolbox"
+    lappend out "" "* stages A, B, C1, L, C2, D, each NMOS with its own body BNx, each PMOS with BPx"
     foreach {stage in output diode} $order {
         set suffix [string toupper $stage]
         set units [dict get $design stages $stage]
@@ -257,9 +252,10 @@ proc ::fan::lna::netlist {design} {
     lappend out [mos TGPG sg13_lv_pmos NG GAINB S VDD [dict get $::fan::lna::gain_p w] [dict get $::fan::lna::gain_p l] 4]
 
     # body dividers
+    set vdd [dict get [::fan::check::targets [dict get $design targets]] params supply vdd]
     foreach {stage in output diode} $order {
         lappend out "" "* body divider of [string toupper $stage]"
-        lappend out {*}[divider $design $stage VDD[string toupper $stage]]
+        lappend out {*}[divider $design $stage VDD[string toupper $stage] $vdd]
     }
     lappend out "" ".ends $cell"
     return [join $out "\n"]

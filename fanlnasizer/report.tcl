@@ -110,24 +110,7 @@ proc ::fan::report::device {table vbs vgs w} {
 
 # The least and greatest of {corner value} pairs, each as {corner value}.
 proc ::fan::report::spread {pairs} {
-    if {[llength $pairs] == 0} {
-        error "no corners to compare"
-    }
-    set least [lindex $pairs 0]
-    set greatest $least
-    foreach pair $pairs {
-        set value [lindex $pair 1]
-        if {![string is double -strict $value]} {
-            error "corner '[lindex $pair 0]' has no number, '$value'"
-        }
-        if {$value < [lindex $least 1]} {
-            set least $pair
-        }
-        if {$value > [lindex $greatest 1]} {
-            set greatest $pair
-        }
-    }
-    return [list $least $greatest]
+    return [list [::fan::worst $pairs min] [::fan::worst $pairs max]]
 }
 
 # ----------------------------------------------------------------------------

@@ -103,8 +103,6 @@ proc ::fan::solve::linear {matrix rhs} {
 proc ::fan::solve::stage {folder corner unit_design units unit_ma rail_max} {
     set name [dict get $corner name]
     set inverter [::fan::tables::load [file join $folder $name inverter.tbl] $::fan::tables::inverter_columns]
-    set rails [::fan::tables::column $inverter rail]
-    set amps [::fan::tables::column $inverter idd]
     set top [::fan::report::along $inverter rail $rail_max idd]
     if {$unit_ma * 1e-3 >= $top} {
         set rail $rail_max
@@ -229,26 +227,9 @@ proc ::fan::solve::point {models circuit frequency temp} {
 #  Figures of a sizing at a corner
 # ----------------------------------------------------------------------------
 
-# The most extreme value of {corner value} pairs: the greatest for max,
-# the least for min.
+# The most extreme value of {corner value} pairs, as ::fan::worst.
 proc ::fan::solve::worst {pairs sense} {
-    if {$sense ni {max min}} {
-        error "worst takes max or min, not '$sense'"
-    }
-    if {[llength $pairs] == 0} {
-        error "no values to compare"
-    }
-    set best ""
-    foreach pair $pairs {
-        set value [lindex $pair 1]
-        if {![string is double -strict $value]} {
-            error "'[lindex $pair 0]' has no number, '$value'"
-        }
-        if {$best eq "" || ($sense eq "max" ? $value > [lindex $best 1] : $value < [lindex $best 1])} {
-            set best $pair
-        }
-    }
-    return $best
+    return [::fan::worst $pairs $sense]
 }
 
 # gmC2 that cancels the noise of A, from condition (1) with signed path
@@ -408,7 +389,7 @@ proc ::fan::solve::run {args} {
         rf [dict get $sizes feedback rf_ohm] rd [dict get $sizes feedback rd_ohm] \
         cload [expr {[dict get $targets load cload_ff] * 1e-15}]]
     foreach frequency {3e9 5e9} {
-        set terms [dict get [point $first [dict get $circuit] $frequency [dict get $first_corner temp]] terms]
+        set terms [dict get [point $first $circuit $frequency [dict get $first_corner temp]] terms]
         set line [format "noise at %s, %g GHz, F - 1:" [dict get $first_corner name] [expr {$frequency / 1e9}]]
         dict for {name value} $terms {
             append line [format " %s %.3f" $name $value]

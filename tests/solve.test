@@ -63,7 +63,11 @@ test worst-min-last {the least value wins when it comes last} -body {
 
 test worst-garbled {a value that is no number stops} -body {
     ::fan::solve::worst {{tt 17.1} {ss_cold 6.4x}} min
-} -returnCodes error -result {'ss_cold' has no number, '6.4x'}
+} -returnCodes error -result {corner 'ss_cold' has no number, '6.4x'}
+
+test worst-empty {no corners stop} -body {
+    ::fan::solve::worst {} max
+} -returnCodes error -result {no corners to compare}
 
 test worst-sense {a sense other than max or min stops} -body {
     ::fan::solve::worst {{tt 17.1}} least
