@@ -22,7 +22,7 @@ namespace eval ::fan {
     }
 }
 
-foreach part {spec kit limits jobs cell netlist place stages tables divider check report lna benches corners solve probe nfrise step mismatch} {
+foreach part {spec kit limits jobs cell netlist place stages tables divider check report lna lna_bias benches corners solve solve_linear solve_bias solve_model solve_search solve_refine probe nfrise step mismatch} {
     source [file join $::fan::home $part.tcl]
 }
 
