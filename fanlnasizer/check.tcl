@@ -22,9 +22,13 @@ namespace eval ::fan::check {
     variable optional {
         reference {gm_ohm positive vt_ohm positive gm_fingers count vt_fingers count}
         response  {peaking_db positive}
-        margins   {s11_db positive idd_ma positive}
+        margins   {s11_db nonnegative s11_low_db nonnegative gain_db nonnegative
+                   gain_low_db nonnegative peaking_db nonnegative idd_ma nonnegative}
     }
     variable divider_range {1.0 10.0}
+
+    # signal nets that the layout budget may name
+    variable budget_nets {RFIN X Y Z S RFOUT PGA PGB PGC1 PGL PGC2 PGD}
 }
 
 # Reads the targets and the limits they point to, and stops at the first
@@ -40,6 +44,12 @@ proc ::fan::check::targets {path {limits_path ""}} {
         if {[dict exists $spec entries $key]} {
             dict set extra $key [::fan::spec::check_value $path [dict get $lines $key] $key \
                 [dict get $spec entries $key] $type]
+            dict unset spec entries $key
+        }
+    }
+    foreach key {budget coupling} {
+        if {[dict exists $spec entries $key]} {
+            dict set extra $key [budget_entry $path [dict get $lines $key] $key [dict get $spec entries $key]]
             dict unset spec entries $key
         }
     }
@@ -89,6 +99,55 @@ proc ::fan::check::targets {path {limits_path ""}} {
     }
     return [dict create path $path params $params limits $limits corners $corners \
         total_ma $total idd_ma $idd]
+}
+
+# The layout budget in fF: budget names signal nets, coupling names pairs
+# of them as A:B, each with a capacitance of zero or more.
+proc ::fan::check::budget_entry {path line key value} {
+    variable budget_nets
+    if {[catch {dict size $value}]} {
+        error "$path:$line: '$key' must be a dictionary of 'net fF' pairs"
+    }
+    set result [dict create]
+    foreach {name ff} $value {
+        if {[dict exists $result $name]} {
+            error "$path:$line: '$key $name' is given twice"
+        }
+        if {$key eq "budget"} {
+            set nets [list $name]
+        } elseif {![regexp {^([^:]+):([^:]+)$} $name -> first second] || $first eq $second} {
+            error "$path:$line: '$key $name' must name two different nets as A:B"
+        } else {
+            set nets [list $first $second]
+            foreach other [dict keys $result] {
+                if {[lsort [split $other :]] eq [lsort $nets]} {
+                    error "$path:$line: '$key $name' repeats '$other'"
+                }
+            }
+        }
+        foreach net $nets {
+            if {$net ni $budget_nets} {
+                error "$path:$line: '$key $name' names no signal net, expected [join $budget_nets {, }]"
+            }
+        }
+        if {![::fan::is_number $ff] || $ff < 0} {
+            error "$path:$line: '$key $name' must be a capacitance of zero or more, not '$ff'"
+        }
+        dict set result $name $ff
+    }
+    return $result
+}
+
+# The layout budget of checked targets as {budget coupling}; stops when
+# either is not given.
+proc ::fan::check::budget {checked} {
+    set params [dict get $checked params]
+    foreach key {budget coupling} {
+        if {![dict exists $params $key]} {
+            error "[dict get $checked path]:0: missing parameter '$key'"
+        }
+    }
+    return [list [dict get $params budget] [dict get $params coupling]]
 }
 
 # The reference geometry of checked targets; stops when it is not given.

@@ -74,8 +74,16 @@ proc ::fan::corners::table {bench results corners} {
 proc ::fan::corners::run {args} {
     set options [::fan::options $args {
         -config signoff/lna.toml  -limits signoff/lna.limits.toml  -benches {sp noise dc ip3}
-        -out build/corners
-    } "corners ?-config FILE? ?-limits FILE? ?-benches LIST? ?-out DIR?"]
+        -out build/corners  -schematic ""
+    } "corners ?-config FILE? ?-limits FILE? ?-benches LIST? ?-out DIR? ?-schematic FILE?"]
+    set defines {}
+    set schematic [dict get $options schematic]
+    if {$schematic ne ""} {
+        if {![file readable $schematic]} {
+            error "cannot read the schematic $schematic"
+        }
+        set defines [list -D lna_schematic=$schematic]
+    }
     set limits [::fan::limits::read [dict get $options limits]]
     set corners [lmap corner [::fan::limits::corners $limits] {dict get $corner name}]
     if {[auto_execok signoff] eq ""} {
@@ -88,7 +96,7 @@ proc ::fan::corners::run {args} {
         set log [file join $out $bench.log]
         # signoff sim also exits non-zero when a row is missed, so a run is
         # judged by its figure lines: a corner that printed none fails.
-        catch {exec signoff sim [dict get $options config] $bench --schematic >& $log}
+        catch {exec signoff sim [dict get $options config] $bench --schematic {*}$defines >& $log}
         if {![file readable $log]} {
             error "signoff sim of $bench wrote no output"
         }

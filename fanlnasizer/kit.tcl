@@ -62,6 +62,86 @@ proc ::fan::kit::cmim_side {pf} {
 }
 
 # ----------------------------------------------------------------------------
+#  Wiring capacitance
+# ----------------------------------------------------------------------------
+
+# Capacitance of a metal layer to the substrate as {area edge}, in aF/um2
+# and aF/um, from the typical style of the kit's Magic extraction rules,
+# which signoff's extraction uses at every corner.
+proc ::fan::kit::layer_cap {layer {path ""}} {
+    if {$path eq ""} {
+        set path [file join [root] ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
+    }
+    if {![regexp {^metal[1-7]$} $layer]} {
+        error "no wiring layer '$layer', expected metal1 to metal7"
+    }
+    if {![file readable $path]} {
+        error "cannot read the kit's extraction rules at $path"
+    }
+    set variant ""
+    set values [dict create]
+    set number 0
+    foreach line [split [::fan::read_file $path] "\n"] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "variants"} {
+            set variant [join [lrange $words 1 end]]
+            continue
+        }
+        if {$variant ne "()" || [llength $words] != 4} {
+            continue
+        }
+        lassign $words key kind name value
+        if {$kind ne "all[string map {metal m} $layer]" || $name ne $layer} {
+            continue
+        }
+        if {$key ni {defaultareacap defaultperimeter}} {
+            continue
+        }
+        if {![::fan::is_number $value] || $value <= 0} {
+            error "$path:$number: garbled $key of $layer, '$value'"
+        }
+        if {[dict exists $values $key]} {
+            error "$path:$number: $key of $layer given twice in the typical style"
+        }
+        dict set values $key $value
+    }
+    foreach key {defaultareacap defaultperimeter} {
+        if {![dict exists $values $key]} {
+            error "$path: no typical $key of $layer to the substrate"
+        }
+    }
+    return [list [dict get $values defaultareacap] [dict get $values defaultperimeter]]
+}
+
+# Metal5 that the cap_cmim PCell draws around the MIM layer, um, from the
+# kit's PCell technology file.
+proc ::fan::kit::mim_surround {{path ""}} {
+    if {$path eq ""} {
+        set path [file join [root] ihp-sg13g2 libs.tech klayout python sg13g2_pycell_lib sg13g2_tech.json]
+    }
+    if {![file readable $path]} {
+        error "cannot read the kit's PCell technology at $path"
+    }
+    if {![regexp {"Mim_c"\s*:\s*([0-9.eE+-]+)} [::fan::read_file $path] -> value] \
+            || ![::fan::is_number $value] || $value < 0} {
+        error "$path: no Metal5 surround of the MIM (Mim_c)"
+    }
+    return $value
+}
+
+# Bottom plate of cap_cmim pieces to the substrate in fF: the Metal5 of
+# each square piece, its side grown by the surround, by area and edge.
+proc ::fan::kit::cmim_plate {pf pieces} {
+    if {![string is integer -strict $pieces] || $pieces < 1} {
+        error "a cap_cmim needs at least one piece, not '$pieces'"
+    }
+    lassign [layer_cap metal5] area edge
+    set side [expr {[cmim_side [expr {double($pf) / $pieces}]] + 2.0 * [mim_surround]}]
+    return [expr {$pieces * ($area * $side * $side + $edge * 4.0 * $side) * 1e-3}]
+}
+
+# ----------------------------------------------------------------------------
 #  Simulation set-up
 # ----------------------------------------------------------------------------
 

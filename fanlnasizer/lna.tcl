@@ -455,11 +455,107 @@ proc ::fan::lna::follower {design} {
     return $out
 }
 
-proc ::fan::lna::netlist {design} {
+# ----------------------------------------------------------------------------
+#  Layout budget
+# ----------------------------------------------------------------------------
+
+# Signal nets of a design that the layout budget may name.
+proc ::fan::lna::signal_nets {design} {
+    set nets {RFIN X Y S RFOUT}
+    if {[dict get $design cpath inversions] == 2} {
+        lappend nets Z
+    }
+    if {[dict get $design bias scheme] eq "split"} {
+        foreach {stage in output diode} [order $design] {
+            lappend nets PG[string toupper $stage]
+        }
+    }
+    return $nets
+}
+
+# Bottom plates of the cap_cmim whose lower plate lies on a signal net, in
+# fF by net: CIN on RFIN, the coupling capacitor of each split gate on its
+# PG net, and the gain-step capacitors on NGA and NGC.  The kit's cap_cmim
+# model has no bottom plate, so the schematic never sees it.
+proc ::fan::lna::plates {design} {
+    set result [dict create RFIN [::fan::kit::cmim_plate [dict get $design input cin_pf] \
+        [dict get $design input pieces]]]
+    if {[dict get $design bias scheme] eq "split"} {
+        set half [half_stages $design]
+        foreach {stage in output diode} [order $design] {
+            set factor [expr {$stage in $half ? 0.5 : 1.0}]
+            set pf [expr {[dict get $design stages $stage] * $factor * [dict get $design bias couple_pf]}]
+            dict set result PG[string toupper $stage] [::fan::kit::cmim_plate $pf 1]
+        }
+    }
+    if {[dict get $design gain_step switch] eq "coupled"} {
+        set step [::fan::kit::cmim_plate [dict get $design gain_step cap_pf] 1]
+        dict set result NGA $step
+        dict set result NGC $step
+    }
+    return $result
+}
+
+# The layout budget of a design in fF: wire, the wiring of each net to
+# VSS, plate, the bottom plates of the cap_cmim on signal nets, and
+# coupling between pairs of nets as A:B.  A budget on a net that the
+# design does not have stops.
+proc ::fan::lna::budget {design} {
+    set checked [::fan::check::targets [dict get $design targets]]
+    lassign [::fan::check::budget $checked] wire coupling
+    set nets [signal_nets $design]
+    set names [dict keys $wire]
+    foreach pair [dict keys $coupling] {
+        lappend names {*}[split $pair :]
+    }
+    foreach name $names {
+        if {$name ni $nets} {
+            error "[dict get $checked path]: the budget names $name, which this design does not have"
+        }
+    }
+    return [dict create wire $wire plate [plates $design] coupling $coupling]
+}
+
+# The capacitors of the budgeted schematic.  They are ideal, and stand in
+# for the layout's wiring and the cap_cmim bottom plates in sizing runs
+# only; LVS compares the plain schematic.
+proc ::fan::lna::budget_lines {design} {
+    set budget [budget $design]
+    set out [list "" "* cap_cmim bottom plates, ideal capacitors of the budgeted schematic only"]
+    dict for {net ff} [dict get $budget plate] {
+        lappend out [format "%-9s %-6s %-6s %.4gf" CP$net $net VSS $ff]
+    }
+    lappend out "" "* layout budget, ideal capacitors of the budgeted schematic only"
+    dict for {net ff} [dict get $budget wire] {
+        if {$ff > 0} {
+            lappend out [format "%-9s %-6s %-6s %.4gf" CW$net $net VSS $ff]
+        }
+    }
+    dict for {pair ff} [dict get $budget coupling] {
+        lassign [split $pair :] first second
+        if {$ff > 0} {
+            lappend out [format "%-9s %-6s %-6s %.4gf" CK$first$second $first $second $ff]
+        }
+    }
+    return $out
+}
+
+# ----------------------------------------------------------------------------
+#  Netlist
+# ----------------------------------------------------------------------------
+
+# The schematic netlist; with budget 1 the budgeted schematic, which adds
+# the layout budget to the same devices.
+proc ::fan::lna::netlist {design {budget 0}} {
     set cell [dict get $design cell]
     set scheme [dict get $design bias scheme]
-    set out [::fan::netlist::banner $cell.spice "SFBB noise-cancelling LNA, schematic netlist" netlist \
-        [dict get $design spec]]
+    if {$budget} {
+        set out [::fan::netlist::banner ${cell}_budgeted.spice "SFBB noise-cancelling LNA, budgeted schematic" \
+            "netlist -budget 1" [dict get $design spec]]
+    } else {
+        set out [::fan::netlist::banner $cell.spice "SFBB noise-cancelling LNA, schematic netlist" netlist \
+            [dict get $design spec]]
+    }
     lappend out ".subckt $cell RFIN RFOUT EN PD GAIN VDD VSS"
     lappend out {*}[control $design]
     switch -- $scheme {
@@ -485,6 +581,9 @@ proc ::fan::lna::netlist {design} {
     foreach {stage in output diode} [order $design] {
         lappend out "" "* body divider of [string toupper $stage]"
         lappend out {*}[divider $design $stage [stage_top $design $stage] $vdd]
+    }
+    if {$budget} {
+        lappend out {*}[budget_lines $design]
     }
     lappend out "" ".ends $cell"
     return [join $out "\n"]
@@ -590,20 +689,24 @@ proc ::fan::netlist::run {args} {
 }
 
 proc ::fan::lna::run {args} {
-    set options [::fan::options $args {-sizes specs/lna_sizes.spec -netlist "" -cells 1} \
-        "netlist ?-sizes FILE? ?-netlist FILE? ?-cells 0|1?"]
+    set options [::fan::options $args {-sizes specs/lna_sizes.spec -netlist "" -cells 1 -budget 0} \
+        "netlist ?-sizes FILE? ?-netlist FILE? ?-cells 0|1? ?-budget 0|1?"]
+    set budget [dict get $options budget]
+    if {$budget ni {0 1}} {
+        error "-budget takes 0 or 1, not '$budget'"
+    }
     set design [design [dict get $options sizes]]
     set path [dict get $options netlist]
     if {$path eq ""} {
-        set path sch/[dict get $design cell].spice
+        set path sch/[dict get $design cell][expr {$budget ? "_budgeted" : ""}].spice
     }
-    set text [netlist $design]
+    set text [netlist $design $budget]
     ::fan::write $path $text
     puts "fanlnasizer netlist: wrote $path"
 
-    # stage cells beside it, for the split scheme, whose layout is drawn
-    # cell by cell
-    if {[dict get $options cells] && [dict get $design bias scheme] eq "split"} {
+    # stage cells beside the plain netlist, for the split scheme, whose
+    # layout is drawn cell by cell
+    if {!$budget && [dict get $options cells] && [dict get $design bias scheme] eq "split"} {
         set folder [file dirname $path]
         dict for {cell parts} [partition $design $text] {
             set cell_path [file join $folder lna_$cell.spice]

@@ -56,8 +56,8 @@ proc ::fan::spec::read {path} {
 }
 
 # Checks the entries against a schema of {key type} pairs, where a type is
-# word, number, positive, count (a whole number above zero) or a nested
-# schema.  Returns the plain dictionary.
+# word, number, positive, nonnegative, count (a whole number above zero)
+# or a nested schema.  Returns the plain dictionary.
 proc ::fan::spec::check {spec schema} {
     set path [dict get $spec path]
     set entries [dict get $spec entries]
@@ -96,6 +96,12 @@ proc ::fan::spec::check_value {path line key value type} {
         positive {
             if {![::fan::is_number $value] || $value <= 0} {
                 error "$path:$line: '$key' must be a number above zero, not '$value'"
+            }
+            return $value
+        }
+        nonnegative {
+            if {![::fan::is_number $value] || $value < 0} {
+                error "$path:$line: '$key' must be a number of zero or more, not '$value'"
             }
             return $value
         }
