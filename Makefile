@@ -21,7 +21,8 @@ PLACEMENTS   := $(CELLS:%=build/layout/%.place) $(STAGES:%=build/layout/lna_%.pl
 LAYOUTS      := $(CELLS:%=build/gds/%.gds) $(STAGES:%=build/gds/lna_%.gds)
 
 .PHONY: all setup netlists layouts sim-tt tables divider check solve lvs-klayout crossings signoff test clean \
-        nf-reference check-nf-rise study mc400 step check-rings layout-images
+        nf-reference check-nf-rise study mc400 step check-rings layout-images budgeted parasitics \
+        parasitics-cells
 
 # ----------------------------------------------------------------------------
 #  Main job: build every cell and simulate it at tt
@@ -46,10 +47,13 @@ setup:
 	}
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "setup: no kit at $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
 
-netlists: $(NETLISTS) $(PLACEMENTS) sch/lna.spice benches/lna_sp.sp
+netlists: $(NETLISTS) $(PLACEMENTS) sch/lna.spice sch/lna_budgeted.spice benches/lna_sp.sp
 
 sch/lna.spice $(STAGE_CELLS) &: specs/lna_sizes.spec specs/lna.spec $(TOOL_SOURCES)
 	$(TOOL) netlist
+
+sch/lna_budgeted.spice: specs/lna_sizes.spec specs/lna.spec $(TOOL_SOURCES)
+	$(TOOL) netlist -budget 1
 
 $(STAGE_VIEWS) &: $(STAGE_CELLS) $(TOOL_SOURCES)
 	$(TOOL) place
@@ -93,6 +97,12 @@ check:
 solve: tables
 	$(TOOL) solve
 
+# every bench at every corner on the budgeted schematic, with the verdict
+# that signoff sim prints for each row on it
+budgeted: netlists
+	$(TOOL) corners -schematic sch/lna_budgeted.spice -out build/budgeted
+	@grep -h "^row " build/budgeted/*.log
+
 # NF at tt of the unfaulted design, the reference of check-nf-rise
 nf-reference: netlists
 	$(TOOL) nfrise -record 1
@@ -119,6 +129,23 @@ crossings: netlists layouts
 	signoff extract signoff/lna.toml sfbb_inv
 	tclsh benches/crossings.tcl sfbb_inv
 	tclsh benches/crossings.tcl lna
+
+# capacitance of every net of the extracted LNA against the layout budget,
+# outside CI
+parasitics: layouts
+	signoff extract signoff/lna.toml lna
+	$(TOOL) parasitics -netlists build/extracted/lna.spice
+
+# the same on lna_input alone and on the stage cells summed, which lack the
+# top-level wiring, outside CI.  Both reports are written before it fails.
+parasitics-cells: layouts
+	signoff extract signoff/lna.toml $(STAGES:%=lna_%)
+	status=0; \
+	$(TOOL) parasitics -partial 1 -netlists build/extracted/lna_input.spice \
+	    -out build/parasitics/lna_input.txt || status=1; \
+	$(TOOL) parasitics -partial 1 -netlists "$(STAGES:%=build/extracted/lna_%.spice)" \
+	    -out build/parasitics/cells.txt || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 #  Tests and sign-off

@@ -131,7 +131,77 @@ The stretch row area holds the LNA to 20000 um2. The cap_cmim alone take
 also loose: the trunks run beside the caps' column, and every slot of a
 cell's ladder is as wide as its widest slot.
 
-6 Not built
+6 Parasitic report of the stage cells
+=====================================
+
+``fanlnasizer parasitics`` sums the capacitors of Magic's extraction
+(``signoff extract``) by net, matching names without regard to case and
+folding the pieces of a net cut by resistance extraction into it. The
+figure of a budgeted net is its capacitance to every other net except the
+nets that it has a coupling budget with, so that its coupling to any other
+signal net is counted as ground. Its budget is the wiring allowed by the
+layout budget plus the bottom plate of the cap_cmim whose lower plate lies
+on it (CIN on RFIN, the coupling capacitor of each split gate on its PG
+net). The figure of a pair such as X:Y is the capacitance between its two
+nets.
+
+The figures below were made by ``make parasitics-cells``, which extracts
+the five cells as drawn and runs ``fanlnasizer parasitics -partial 1`` on
+lna_input alone and on the five cells together. The budgeted nets that
+lna_input holds are listed below. The others (Z, RFOUT, PGC1, PGL, PGC2
+and PGD) lie in other cells and are reported as absent.
+
+========  ===========  ===========  ==========
+Net       Figure (fF)  Budget (fF)  Over (fF)
+========  ===========  ===========  ==========
+RFIN      110.3        83.9         26.3
+X         119.4        35.0         84.4
+Y         67.2         40.0         27.2
+S         54.5         50.0         4.5
+PGA       50.3         22.1         28.2
+PGB       55.9         23.6         32.4
+X:Y       2.6          1.0          1.6
+X:S       2.4          1.0          1.4
+========  ===========  ===========  ==========
+
+X holds 124.4 fF in all. Of this, 49.8 fF is to VSS, 18.0 and 17.6 fF are
+to the bodies of A and B (bna, bnb), 14.6 fF is to RFIN and 5.0 fF is to Y
+and S, which is held as coupling. The sum over the five
+cells is listed below. It holds every budgeted net, but none of the wiring
+between the cells, which the assembled LNA will add.
+
+========  ===========  ===========  ==========
+Net       Figure (fF)  Budget (fF)  Over (fF)
+========  ===========  ===========  ==========
+RFIN      110.3        83.9         26.3
+X         119.4        35.0         84.4
+Y         95.6         40.0         55.6
+Z         67.4         40.0         27.4
+S         125.2        50.0         75.2
+RFOUT     59.9         30.0         29.9
+PGA       50.3         22.1         28.2
+PGB       55.9         23.6         32.4
+PGC1      35.9         9.8          26.0
+PGL       36.0         8.9          27.0
+PGC2      23.4         8.0          15.5
+PGD       49.4         22.1         27.4
+X:Y       2.6          1.0          1.6
+X:S       2.4          1.0          1.4
+========  ===========  ===========  ==========
+
+Every figure is over its budget, so the target fails, as expected of the
+cells as drawn. Nets are summed by name, so the internal joints of the
+rppd banks, which Magic names by position (net_3_2_0) and which recur from
+cell to cell, are also added together in the report's table of every net.
+No budgeted net is among them.
+
+The extraction was checked against the kit's values on a lone Metal2 line
+of 100 um by 1 um, away from anything else. Magic gave 8.847 fF, and the
+kit's typical Metal2 values give 1.818 fF of area (18.180 aF/um2) and
+7.029 fF of edge (34.798 aF/um), 8.847 fF in all (tests/parasitics.test,
+parasitics-metal2-line).
+
+7 Not built
 ===========
 
 The assembly of the lna cell from the stage cells, its routing and its

@@ -69,8 +69,12 @@ proc ::fan::kit::cmim_side {pf} {
 # and aF/um, from the typical style of the kit's Magic extraction rules,
 # which signoff's extraction uses at every corner.
 proc ::fan::kit::layer_cap {layer {path ""}} {
+    variable read_caps
     if {$path eq ""} {
         set path [file join [root] ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
+    }
+    if {[info exists read_caps] && [dict exists $read_caps $path $layer]} {
+        return [dict get $read_caps $path $layer]
     }
     if {![regexp {^metal[1-7]$} $layer]} {
         error "no wiring layer '$layer', expected metal1 to metal7"
@@ -111,14 +115,20 @@ proc ::fan::kit::layer_cap {layer {path ""}} {
             error "$path: no typical $key of $layer to the substrate"
         }
     }
-    return [list [dict get $values defaultareacap] [dict get $values defaultperimeter]]
+    set result [list [dict get $values defaultareacap] [dict get $values defaultperimeter]]
+    dict set read_caps $path $layer $result
+    return $result
 }
 
 # Metal5 that the cap_cmim PCell draws around the MIM layer, um, from the
 # kit's PCell technology file.
 proc ::fan::kit::mim_surround {{path ""}} {
+    variable read_surrounds
     if {$path eq ""} {
         set path [file join [root] ihp-sg13g2 libs.tech klayout python sg13g2_pycell_lib sg13g2_tech.json]
+    }
+    if {[info exists read_surrounds] && [dict exists $read_surrounds $path]} {
+        return [dict get $read_surrounds $path]
     }
     if {![file readable $path]} {
         error "cannot read the kit's PCell technology at $path"
@@ -127,6 +137,7 @@ proc ::fan::kit::mim_surround {{path ""}} {
             || ![::fan::is_number $value] || $value < 0} {
         error "$path: no Metal5 surround of the MIM (Mim_c)"
     }
+    dict set read_surrounds $path $value
     return $value
 }
 

@@ -12,15 +12,24 @@ namespace eval ::fan::solve {
     variable runs_max    8
     variable round_runs  3                  ;# corners simulated a round
 
-    # search steps: quarter units, ohm and fingers
+    # search steps: quarter units, ohm, fingers and pF
     variable steps {
         a 0.25  b 0.25  c1 0.25  l 0.25  d 0.25
-        rf 10.0  rd 25.0  sink 1  diode 1
+        rf 10.0  rd 25.0  sink 1  diode 1  cin 0.5  rg 5.0  step_cap 0.5
     }
     variable ranges {
         a {0.5 16.0}  b {0.5 16.0}  c1 {0.25 8.0}  l {0.25 8.0}  d {0.5 16.0}
         rf {100.0 2000.0}  rd {100.0 3000.0}  sink {2 80}  diode {1 16}
+        cin {2.0 20.0}  rg {10.0 300.0}  step_cap {1.0 8.0}
     }
+    variable cin_ohm     10.0               ;# most reactance of CIN at the band's low edge
+
+    # figures of a corner and the sense in which each is worst
+    variable figure_senses {
+        s11_db max  gain_db min  nf_db max  idd_ma max  peaking_db max
+        s11_low_db max  gain_low_min min  gain_low_max max
+    }
+    variable figure_keys {s11_db gain_db nf_db idd_ma peaking_db s11_low_db gain_low_min gain_low_max}
     variable passes      40                 ;# rounds of the coordinate search
 
     # Stages in signal order as {name input output}; L is the diode load.
@@ -101,10 +110,12 @@ proc ::fan::solve::sizing_text {sizes template sources rows note} {
     }
     if {[dict size $rows] > 0} {
         lappend lines "" "# $note"
-        lappend lines [format "# %-9s %8s %8s %8s %8s" corner s11_db gain_db nf_db idd_ma]
+        lappend lines [format "# %-9s %8s %8s %8s %8s %8s %8s" corner s11_db gain_db nf_db idd_ma \
+            s11_low gain_low]
         dict for {name row} $rows {
-            lappend lines [format "# %-9s %8.2f %8.2f %8.2f %8.2f" $name [dict get $row s11_db] \
-                [dict get $row gain_db] [dict get $row nf_db] [dict get $row idd_ma]]
+            lappend lines [format "# %-9s %8.2f %8.2f %8.2f %8.2f %8.2f %4.1f-%.1f" $name [dict get $row s11_db] \
+                [dict get $row gain_db] [dict get $row nf_db] [dict get $row idd_ma] \
+                [dict get $row s11_low_db] [dict get $row gain_low_min] [dict get $row gain_low_max]]
         }
     }
     return [join $lines "\n"]
@@ -147,10 +158,11 @@ proc ::fan::solve::split_lines {rows names} {
 # Table of figures at every corner, as the tables give them (prefix raw_)
 # or with the offsets of the runs added (no prefix).
 proc ::fan::solve::figure_lines {rows {prefix raw_}} {
-    set lines [list [format "%-9s %8s %8s %8s %8s %8s" corner s11_db gain_db nf_db idd_ma peak_db]]
+    set lines [list [format "%-9s %8s %8s %8s %8s %8s %8s %8s %8s" corner s11_db gain_db nf_db idd_ma peak_db \
+        s11_low low_min low_max]]
     dict for {name row} $rows {
         set line [format "%-9s" $name]
-        foreach key {s11_db gain_db nf_db idd_ma peaking_db} {
+        foreach key $::fan::solve::figure_keys {
             append line [format " %8.2f" [dict get $row $prefix$key]]
         }
         lappend lines $line
@@ -161,11 +173,12 @@ proc ::fan::solve::figure_lines {rows {prefix raw_}} {
 # Predicted beside simulated figures of every run.
 proc ::fan::solve::record_lines {records} {
     set lines {}
-    lappend lines [format "%-5s %-4s %-8s %15s %15s %15s %15s %15s" round run corner \
-        "s11 pred sim" "gain pred sim" "nf pred sim" "idd pred sim" "peak pred sim"]
+    lappend lines [format "%-5s %-4s %-8s %15s %15s %15s %15s %15s %15s %15s %15s" round run corner \
+        "s11 pred sim" "gain pred sim" "nf pred sim" "idd pred sim" "peak pred sim" \
+        "s11lo pred sim" "lomin pred sim" "lomax pred sim"]
     foreach record $records {
         set line [format "%-5s %-4s %-8s" [dict get $record round] [dict get $record run] [dict get $record corner]]
-        foreach key {s11_db gain_db nf_db idd_ma peaking_db} {
+        foreach key $::fan::solve::figure_keys {
             append line [format " %7.2f %7.2f" [dict get $record predicted_$key] [dict get $record simulated_$key]]
         }
         lappend lines $line
@@ -189,8 +202,8 @@ proc ::fan::solve::run {args} {
     variable split_at
     set options [::fan::options $args {
         -template specs/lna_sizes.spec  -tables build/tables  -out build/solve  -write ""
-        -runs 8  -jobs 3  -passes 40  -predict ""  -corners all
-    } "solve ?-template FILE? ?-tables DIR? ?-out DIR? ?-write FILE? ?-runs N? ?-jobs N? ?-passes N? ?-predict FILE? ?-corners LIST?"]
+        -runs 8  -jobs 3  -passes 40  -predict ""  -corners all  -budget 1
+    } "solve ?-template FILE? ?-tables DIR? ?-out DIR? ?-write FILE? ?-runs N? ?-jobs N? ?-passes N? ?-predict FILE? ?-corners LIST? ?-budget 0|1?"]
     dict with options {
         set folder $tables
         set names $corners
@@ -216,6 +229,15 @@ proc ::fan::solve::run {args} {
     }
     set checked [::fan::check::targets [dict get $sizes targets]]
     set targets [dict get $checked params]
+
+    # The budget is left out for a prediction of the plain schematic.
+    if {$budget ni {0 1}} {
+        error "-budget takes 0 or 1, not '$budget'"
+    }
+    if {!$budget} {
+        dict unset targets budget
+        dict unset targets coupling
+    }
     set corners [::fan::limits::select [dict get $checked corners] $names]
     set bounds [bounds [dict get $checked limits] $targets]
     file mkdir $out
@@ -233,7 +255,7 @@ proc ::fan::solve::run {args} {
 
     # search
     set sources "$template and $folder"
-    set found [search $folder $corners $sizes $targets $bounds {} {a b c1 l d rf rd sink diode} $passes]
+    set found [search $folder $corners $sizes $targets $bounds {} {a b c1 l d rf rd sink diode cin rg step_cap} $passes]
     set searched [write_sizes [file join $out searched.spec] [dict get $found sizes] $template $sources \
         [wide_rows [dict get $found rows] {}]]
     set lines [list "Generated by fanlnasizer solve from $sources; the search before the refinement."]

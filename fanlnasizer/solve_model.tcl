@@ -38,14 +38,42 @@ proc ::fan::solve::switch_cap {context w} {
     return [expr {$w * ([::fan::report::along $bias vgs 0.0 cgd_w] + [::fan::report::along $bias vgs 0.0 cdb_w])}]
 }
 
+# The switch of the gain step when on, gate at VDD and both terminals held
+# at VSS: its resistance and the capacitance at each terminal, half the
+# channel's gate capacitance with the junction.  The split table holds the
+# resistance of a footer stack of two such devices at full gate drive, so
+# one device takes half of it.
+proc ::fan::solve::switch_on {context w} {
+    set vdd [dict get $context corner vdd]
+    set bias [at_bias [dict get $context nmos] 0.0]
+    set ohm [expr {[dict get $context footer_ohm_um] / 2.0 / $w}]
+    set cap [expr {$w * ([::fan::report::along $bias vgs $vdd cgg_w] / 2.0 \
+        + [::fan::report::along $bias vgs $vdd cdb_w])}]
+    return [list $ohm $cap]
+}
+
+# Node of the solver's network for a net of the netlist.
+proc ::fan::solve::node_of {net nodes} {
+    set node [string map {RFIN IN RFOUT OUT} $net]
+    if {$node ni $nodes} {
+        error "the network has no node for net $net"
+    }
+    return $node
+}
+
 # ----------------------------------------------------------------------------
 #  Network
 # ----------------------------------------------------------------------------
 
-# The network of the high-gain step at a corner as conductance and
-# capacitance stamps and noise sources.  Node names are those of the
-# netlist; the PMOS gates are PG followed by the stage.
-proc ::fan::solve::network {context sizes targets point models} {
+# The network of one gain step (high or low) at a corner as conductance
+# and capacitance stamps and noise sources.  Node names are those of the
+# netlist but IN and OUT; the PMOS gates are PG followed by the stage.
+# Where the targets hold a layout budget, its capacitors and the cap_cmim
+# bottom plates are added, as in the budgeted schematic.
+proc ::fan::solve::network {context sizes targets point models {step high}} {
+    if {$step ni {high low}} {
+        error "the gain step is high or low, not '$step'"
+    }
     variable boltzmann
     set corner [dict get $context corner]
     set kelvin [expr {[dict get $corner temp] + 273.15}]
@@ -78,19 +106,24 @@ proc ::fan::solve::network {context sizes targets point models} {
     lappend c VSSS "" $footer_c
     lappend noise footer VSSS "" [expr {$four_kt / [dict get $point footer_ohm]}]
 
-    # gain step, switch off
-    set step [dict get $sizes gain_step]
-    set cap [capacitance $context [dict get $step cap_pf] 1]
-    set rg [resistance $context [dict get $step rg_ohm] [dict get $step rg_w]]
-    set hold [resistance $context [dict get $step hold_ohm] 0.5]
-    set off [switch_cap $context [dict get $step switch_w]]
+    # gain step, switch off in the high step and on in the low
+    set gain_step [dict get $sizes gain_step]
+    set cap [capacitance $context [dict get $gain_step cap_pf] 1]
+    set rg [resistance $context [dict get $gain_step rg_ohm] [dict get $gain_step rg_w]]
+    set hold [resistance $context [dict get $gain_step hold_ohm] 0.5]
+    if {$step eq "high"} {
+        set switch [switch_cap $context [dict get $gain_step switch_w]]
+    } else {
+        lassign [switch_on $context [dict get $gain_step switch_w]] ohm switch
+        lappend g NGB NGC [expr {1.0 / $ohm}]
+    }
     lappend c S NGA $cap
     lappend g NGA NGB [expr {1.0 / $rg}]
     lappend g NGB "" [expr {1.0 / $hold}]
-    lappend c NGB "" $off
+    lappend c NGB "" $switch
     lappend c OUT NGC $cap
     lappend g NGC "" [expr {1.0 / $hold}]
-    lappend c NGC "" $off
+    lappend c NGC "" $switch
     lappend noise rg NGA NGB [expr {$four_kt / $rg}]
     lappend noise hold NGB "" [expr {$four_kt / $hold}]
     lappend noise hold NGC "" [expr {$four_kt / $hold}]
@@ -122,6 +155,20 @@ proc ::fan::solve::network {context sizes targets point models} {
         lappend c $input $pg $couple
         lappend g $pg "" [expr {1.0 / $gate_ohm}]
         lappend noise gate $pg "" [expr {$four_kt / $gate_ohm}]
+    }
+
+    # layout budget and bottom plates
+    if {[dict exists $targets budget]} {
+        dict for {net ff} [dict get $targets budget] {
+            lappend c [node_of $net $nodes] "" [expr {$ff * 1e-15}]
+        }
+        dict for {pair ff} [dict get $targets coupling] {
+            lassign [split $pair :] first second
+            lappend c [node_of $first $nodes] [node_of $second $nodes] [expr {$ff * 1e-15}]
+        }
+        dict for {net ff} [::fan::lna::plates $sizes] {
+            lappend c [node_of $net $nodes] "" [expr {$ff * 1e-15}]
+        }
     }
     return [dict create nodes $nodes g $g c $c gm $gm noise $noise rs $rs]
 }
@@ -224,8 +271,8 @@ proc ::fan::solve::point {network stamped frequency} {
         nf_db [expr {10.0 * log10(1.0 + $total)}] terms $terms]
 }
 
-# Gain in dB at one frequency, without the noise.
-proc ::fan::solve::gain_at {network stamped frequency} {
+# S11 and gain in dB at one frequency, without the noise.
+proc ::fan::solve::response {network stamped frequency} {
     set n [dict get $stamped n]
     set index [dict get $stamped index]
     set omega [expr {2.0 * 3.141592653589793 * $frequency}]
@@ -233,11 +280,22 @@ proc ::fan::solve::gain_at {network stamped frequency} {
     set factors [factor [dict get $stamped g] $im $n]
     set in [dict get $index IN]
     set out [dict get $index OUT]
+    set rs [dict get $network rs]
     set b_re [lrepeat $n 0.0]
-    lset b_re $in [expr {1.0 / [dict get $network rs]}]
+    lset b_re $in [expr {1.0 / $rs}]
     lassign [forward $factors $n $b_re [lrepeat $n 0.0]] vr vi
-    return [expr {10.0 * log10([abs2 [div [list [lindex $vr $out] [lindex $vi $out]] \
-        [list [lindex $vr $in] [lindex $vi $in]]]])}]
+    set vin [list [lindex $vr $in] [lindex $vi $in]]
+    set gain [div [list [lindex $vr $out] [lindex $vi $out]] $vin]
+    set current [list [expr {(1.0 - [lindex $vin 0]) / $rs}] [expr {-[lindex $vin 1] / $rs}]]
+    set zin [div $vin $current]
+    set reflection [div [sub $zin [list $rs 0.0]] [add $zin [list $rs 0.0]]]
+    return [dict create s11_db [expr {10.0 * log10([abs2 $reflection])}] \
+        gain_db [expr {10.0 * log10([abs2 $gain])}]]
+}
+
+# Gain in dB at one frequency, without the noise.
+proc ::fan::solve::gain_at {network stamped frequency} {
+    return [dict get [response $network $stamped $frequency] gain_db]
 }
 
 # Peaking of the gain: its greatest value over the wide sweep above the
@@ -313,6 +371,20 @@ proc ::fan::solve::corner_figures {folder corner sizes targets {frequencies ""} 
         set band_max [tcl::mathfunc::max {*}[lmap {frequency figures} $points {dict get $figures gain_db}]]
         dict set result peaking_db [peaking $network $stamped $band_max]
     }
+
+    # low step: worst S11 and both ends of the gain over the band
+    set low [network $context $sizes $targets $point $models low]
+    set low_stamped [stamp $low]
+    set s11 {}
+    set gains {}
+    foreach frequency $frequencies {
+        set figures [response $low $low_stamped $frequency]
+        lappend s11 [list $frequency [dict get $figures s11_db]]
+        lappend gains [list $frequency [dict get $figures gain_db]]
+    }
+    dict set result s11_low_db [lindex [::fan::worst $s11 max] 1]
+    dict set result gain_low_min [lindex [::fan::worst $gains min] 1]
+    dict set result gain_low_max [lindex [::fan::worst $gains max] 1]
     dict set result points $points
     dict set result network $network
     dict set result stamped $stamped

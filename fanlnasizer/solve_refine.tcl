@@ -57,6 +57,12 @@ proc ::fan::solve::run_deck {corner cell targets} {
         "setplot previous" \
         "let nf = 10*log10(1 + inoise_spectrum^2/(4*$boltzmann*[::fan::benches::number $t0]*$rs))" \
         "wrdata noise.dat nf" \
+        "alter vgain dc = @vvdd\[dc\]" \
+        "ac lin $points ${low}g ${high}g" \
+        "let zin = v(RFIN)/((v(src) - v(RFIN))/$rs)" \
+        "let s11 = db((zin - $rs)/(zin + $rs))" \
+        "let gain = db(v(RFOUT)/v(RFIN))" \
+        "wrdata band_low.dat s11 gain" \
         ".endc" \
         "" \
         ".end"]
@@ -88,17 +94,33 @@ proc ::fan::solve::run_figures {folder} {
     dict set result gain_db [lindex [::fan::worst $gain min] 1]
     dict set result nf_db [lindex [::fan::worst $nf max] 1]
     dict set result band [dict create s11 $s11 gain $gain nf $nf]
+
+    set low [::fan::tables::read_sweep [file join $folder band_low.dat] 2]
+    if {[llength $low] != [llength $band]} {
+        error "$folder: the sweeps of the two gain steps differ in length"
+    }
+    set s11 {}
+    set gain {}
+    foreach row $low {
+        lassign $row frequency s gain_db
+        lappend s11 [list $frequency $s]
+        lappend gain [list $frequency $gain_db]
+    }
+    dict set result s11_low_db [lindex [::fan::worst $s11 max] 1]
+    dict set result gain_low_min [lindex [::fan::worst $gain min] 1]
+    dict set result gain_low_max [lindex [::fan::worst $gain max] 1]
     return $result
 }
 
 # Simulates a sizing at the given corners, each corner one ngspice run in
 # a folder of its own under out, numbered on from the runs made so far.
-# The netlist is written beside, named after the sizing file.  Returns the
-# figures by corner.
+# The netlist is written beside, named after the sizing file, as the
+# budgeted schematic where the targets hold a budget.  Returns the figures
+# by corner.
 proc ::fan::solve::simulate {sizes targets corners out first jobs} {
     set cell [file normalize [file join $out [file rootname [file tail [dict get $sizes spec]]].spice]]
     set design [::fan::lna::design [dict get $sizes spec]]
-    ::fan::write $cell [::fan::lna::netlist $design]
+    ::fan::write $cell [::fan::lna::netlist $design [dict exists $targets budget]]
     set plan {}
     set folders [dict create]
     set count $first
@@ -199,7 +221,7 @@ proc ::fan::solve::refine {folder corners sizes template targets bounds runs job
             set row [dict get $rows $name]
             set figures [dict get $simulated $name]
             set record [dict create round $round run $used corner $name sizing $path]
-            foreach key {s11_db gain_db nf_db idd_ma peaking_db} {
+            foreach key $::fan::solve::figure_keys {
                 dict set offsets $name $key [expr {[dict get $figures $key] - [dict get $row raw_$key]}]
                 dict set record predicted_$key [dict get $row raw_$key]
                 dict set record simulated_$key [dict get $figures $key]
@@ -216,7 +238,7 @@ proc ::fan::solve::refine {folder corners sizes template targets bounds runs job
                 break
             }
         }
-        set moved [search $folder $corners $sizes $targets $bounds $offsets {rf rd sink}]
+        set moved [search $folder $corners $sizes $targets $bounds $offsets {rf rd sink rg}]
         if {[values [dict get $moved sizes]] ne [values $sizes]} {
             set sizes [dict get $moved sizes]
             set done {}

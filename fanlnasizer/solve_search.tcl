@@ -6,20 +6,29 @@
 #  Search
 # ----------------------------------------------------------------------------
 
-# The bounds that the sizing must hold at every corner: S11 with the
-# wiring margin, gain and supply current from the locked table, and the
-# gain peaking from the design targets.
+# The bounds that the sizing must hold at every corner, each limit of the
+# locked table less the margin of the design targets: S11, gain and the
+# supply current, S11 and both ends of the gain in the low step, and the
+# gain peaking of the design targets.
 proc ::fan::solve::bounds {limits targets} {
-    foreach {entry key} {response peaking_db margins s11_db margins idd_ma} {
+    foreach {entry key} {
+        response peaking_db  margins s11_db  margins s11_low_db  margins gain_db
+        margins gain_low_db  margins peaking_db  margins idd_ma
+    } {
         if {![dict exists $targets $entry $key]} {
             error "the design targets hold no '$entry $key'"
         }
     }
+    set margins [dict get $targets margins]
+    set margin_low [dict get $margins gain_low_db]
     return [dict create \
-        s11_db     [list max [expr {[::fan::limits::bound $limits s11 max] - [dict get $targets margins s11_db]}]] \
-        gain_db    [list min [::fan::limits::bound $limits gain min]] \
-        idd_ma     [list max [expr {[::fan::limits::bound $limits idd max] - [dict get $targets margins idd_ma]}]] \
-        peaking_db [list max [dict get $targets response peaking_db]]]
+        s11_db       [list max [expr {[::fan::limits::bound $limits s11 max] - [dict get $margins s11_db]}]] \
+        gain_db      [list min [expr {[::fan::limits::bound $limits gain min] + [dict get $margins gain_db]}]] \
+        idd_ma       [list max [expr {[::fan::limits::bound $limits idd max] - [dict get $margins idd_ma]}]] \
+        peaking_db   [list max [expr {[dict get $targets response peaking_db] - [dict get $margins peaking_db]}]] \
+        s11_low_db   [list max [expr {[::fan::limits::bound $limits s11_low max] - [dict get $margins s11_low_db]}]] \
+        gain_low_min [list min [expr {[::fan::limits::bound $limits gain_low min] + $margin_low}]] \
+        gain_low_max [list max [expr {[::fan::limits::bound $limits gain_low max] - $margin_low}]]]
 }
 
 # How far figures lie outside the bounds, summed in their own units (dB,
@@ -78,9 +87,10 @@ proc ::fan::solve::evaluate {folder corners sizes targets offsets {wide 1}} {
     set rows [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
+        input_reactance $folder $corner $sizes $targets
         set figures [corner_figures $folder $corner $sizes $targets "" $wide]
         set row [dict create]
-        foreach key {s11_db gain_db nf_db idd_ma peaking_db} {
+        foreach key $::fan::solve::figure_keys {
             if {![dict exists $figures $key]} {
                 continue
             }
@@ -95,6 +105,20 @@ proc ::fan::solve::evaluate {folder corners sizes targets offsets {wide 1}} {
         dict set rows $name $row
     }
     return $rows
+}
+
+# Stops when the reactance of CIN at the band's low edge exceeds the
+# bound of the solver at a corner, whose cap_cmim may lie below typical.
+proc ::fan::solve::input_reactance {folder corner sizes targets} {
+    variable cin_ohm
+    set context [context $folder $corner]
+    set farad [capacitance $context [dict get $sizes input cin_pf] [dict get $sizes input pieces]]
+    set ohm [expr {1.0 / (2.0 * 3.141592653589793 * [dict get $targets band low_ghz] * 1e9 * $farad)}]
+    if {$ohm > $cin_ohm} {
+        error [format "CIN of %g pF has %.2f ohm at %g GHz at %s, above %g ohm" [dict get $sizes input cin_pf] \
+            $ohm [dict get $targets band low_ghz] [dict get $corner name] $cin_ohm]
+    }
+    return $ohm
 }
 
 # Rows of evaluate with the peaking of each corner added.
@@ -131,7 +155,7 @@ proc ::fan::solve::offset {offsets name key} {
 # Worst figure of each row over the corners, as {corner value}.
 proc ::fan::solve::worst_rows {rows} {
     set result [dict create]
-    foreach {key sense} {s11_db max gain_db min nf_db max idd_ma max peaking_db max} {
+    foreach {key sense} $::fan::solve::figure_senses {
         set pairs {}
         dict for {name row} $rows {
             if {[dict exists $row $key]} {
@@ -168,6 +192,9 @@ proc ::fan::solve::values {sizes} {
     dict set result rd [dict get $sizes feedback rd_ohm]
     dict set result sink [dict get $sizes bias sink_fingers]
     dict set result diode [dict get $sizes bias diode_fingers]
+    dict set result cin [dict get $sizes input cin_pf]
+    dict set result rg [dict get $sizes gain_step rg_ohm]
+    dict set result step_cap [dict get $sizes gain_step cap_pf]
     return $result
 }
 
@@ -186,6 +213,9 @@ proc ::fan::solve::candidate {folder corner sizes targets values} {
     dict set sizes feedback rd_ohm [dict get $values rd]
     dict set sizes bias sink_fingers [dict get $values sink]
     dict set sizes bias diode_fingers [dict get $values diode]
+    dict set sizes input cin_pf [dict get $values cin]
+    dict set sizes gain_step rg_ohm [dict get $values rg]
+    dict set sizes gain_step cap_pf [dict get $values step_cap]
     return [with_cpath $folder $corner $sizes $targets]
 }
 

@@ -35,6 +35,9 @@ else
     failed=$((failed + $(sed -E 's/^tcl tests: [0-9]+ passed, ([0-9]+) failed.*/\1/' <<<"$tally")))
 fi
 
+# every bench at every corner on the budgeted schematic
+step "budgeted schematic" make --no-print-directory budgeted
+
 # kit's KLayout LVS on every cell
 step "klayout lvs" make --no-print-directory lvs-klayout
 

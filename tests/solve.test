@@ -176,10 +176,29 @@ set ::bounds {s11_db {max -11.5} gain_db {min 14} idd_ma {max 8} peaking_db {max
 test bounds-limits {the bounds come from the limits less the margins of the targets} -body {
     lassign [case_sizes] sizes targets corners limits
     set found [::fan::solve::bounds $limits $targets]
-    list [near [lindex [dict get $found s11_db] 1] [expr {[::fan::limits::bound $limits s11 max] - 1.5}] 1e-12] \
-        [dict get $found gain_db] \
-        [near [lindex [dict get $found idd_ma] 1] [expr {[::fan::limits::bound $limits idd max] - 0.3}] 1e-12]
-} -result [list agree [list min [::fan::limits::bound [::fan::limits::read signoff/lna.limits.toml] gain min]] agree]
+    set margins [dict get $targets margins]
+    set result {}
+    foreach {key row side margin sign} {
+        s11_db       s11      max s11_db      -1
+        gain_db      gain     min gain_db     1
+        idd_ma       idd      max idd_ma      -1
+        s11_low_db   s11_low  max s11_low_db  -1
+        gain_low_min gain_low min gain_low_db 1
+        gain_low_max gain_low max gain_low_db -1
+    } {
+        set expected [expr {[::fan::limits::bound $limits $row $side] + $sign * [dict get $margins $margin]}]
+        lappend result $key [lindex [dict get $found $key] 0] [near [lindex [dict get $found $key] 1] $expected 1e-12]
+    }
+    lappend result peaking_db [near [lindex [dict get $found peaking_db] 1] \
+        [expr {[dict get $targets response peaking_db] - [dict get $margins peaking_db]}] 1e-12]
+    set result
+} -result {s11_db max agree gain_db min agree idd_ma max agree s11_low_db max agree gain_low_min min agree gain_low_max max agree peaking_db agree}
+
+test bounds-low-margin {targets without the low step's margin stop the bounds} -body {
+    lassign [case_sizes] sizes targets corners limits
+    dict unset targets margins gain_low_db
+    ::fan::solve::bounds $limits $targets
+} -returnCodes error -result {the design targets hold no 'margins gain_low_db'}
 
 test bounds-no-margins {targets without margins stop the bounds} -body {
     lassign [case_sizes] sizes targets corners limits
@@ -314,7 +333,7 @@ test solve-predict {the prediction of a sizing at tt prints its figures and the 
     set handle [open [file join $out predicted.txt]]
     set text [read $handle]
     close $handle
-    list $status [regexp -line {^tt( +-?[0-9.]+){5}$} $text] \
+    list $status [regexp -line {^tt( +-?[0-9.]+){8}$} $text] \
         [llength [regexp -all -inline -line {^F - 1 at tt, [35] GHz: } $text]]
 } -result {0 1 2}
 
@@ -329,6 +348,55 @@ test write-read {a written sizing reads back with the generated line and its val
         [expr {[dict get $design stages] eq [dict get $sizes stages]}] \
         [expr {[dict get $design bias] eq [dict get $sizes bias]}]
 } -result {1 1 1}
+
+# ----------------------------------------------------------------------------
+#  Low step and input
+# ----------------------------------------------------------------------------
+
+# The footer of the split table is a stack of two switches of 100 um, so
+# one 5 um switch has ten times its resistance per um of one device.
+test switch-on-resistance {the on-resistance of the gain switch is half the footer stack per um} -body {
+    set context [::fan::solve::context [all_tables] [corner_named [lindex [case_sizes] 2] tt]]
+    lassign [::fan::solve::switch_on $context 5.0] ohm cap
+    list [near $ohm [expr {[dict get $context footer_ohm_um] / 10.0}] 1e-9] [expr {$cap > 0 && $cap < 50e-15}]
+} -result {agree 1}
+
+test switch-on-wider {a switch twice as wide has half the resistance} -body {
+    set context [::fan::solve::context [all_tables] [corner_named [lindex [case_sizes] 2] ss_hot]]
+    lassign [::fan::solve::switch_on $context 5.0] narrow
+    lassign [::fan::solve::switch_on $context 10.0] wide
+    near [expr {$narrow / $wide}] 2.0 1e-9
+} -result agree
+
+test step-unknown {a gain step other than high or low stops the network} -body {
+    lassign [case_sizes] sizes targets corners
+    set context [::fan::solve::context [all_tables] [corner_named $corners tt]]
+    set point [::fan::solve::bias $context $sizes]
+    ::fan::solve::network $context $sizes $targets $point [::fan::solve::devices $context $sizes $point] middle
+} -returnCodes error -result {the gain step is high or low, not 'middle'}
+
+# With the switch on, RG lies across RD, so the low step's gain lies below
+# the high step's at every point of the band.
+test low-below-high {the low step's greatest gain lies below the high step's least at tt} -body {
+    lassign [case_sizes] sizes targets corners
+    set figures [::fan::solve::corner_figures [all_tables] [corner_named $corners tt] $sizes $targets "" 0]
+    expr {[dict get $figures gain_low_max] < [dict get $figures gain_db]
+        && [dict get $figures gain_low_min] <= [dict get $figures gain_low_max]}
+} -result 1
+
+# 1/(2 pi 3 GHz 10 ohm) is 5.31 pF, so 5 pF is just past the bound at
+# every corner and 6 pF inside it at the bcs corners too.
+test reactance-past {a CIN of 5 pF has more than 10 ohm at 3 GHz and stops} -body {
+    lassign [case_sizes] sizes targets corners
+    dict set sizes input cin_pf 5.0
+    ::fan::solve::input_reactance [all_tables] [corner_named $corners tt] $sizes $targets
+} -returnCodes error -match glob -result {CIN of 5 pF has 10.* ohm at 3 GHz at tt, above 10 ohm}
+
+test reactance-inside {a CIN of 6 pF keeps below 10 ohm at ff_hot, where cap_cmim is least} -body {
+    lassign [case_sizes] sizes targets corners
+    dict set sizes input cin_pf 6.0
+    expr {[::fan::solve::input_reactance [all_tables] [corner_named $corners ff_hot] $sizes $targets] < 10.0}
+} -result 1
 
 # ----------------------------------------------------------------------------
 #  Refinement

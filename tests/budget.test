@@ -1,0 +1,203 @@
+# ============================================================================
+#  budget.test      layout budget, bottom plates and the budgeted schematic
+# ============================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+cd $::test_root
+
+proc text_of {path} {
+    return [::fan::read_file $path]
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance ? "agree" : [format "off by %.4g" [expr {$value - $expected}]]}]
+}
+
+proc targets_case {name} {
+    return [::fan::check::targets [file join $::cases lna_budget_$name.spec]]
+}
+
+# A copy of the kit's extraction rules with one edit, for the reader.
+proc tech_case {name edit} {
+    set path [file join [scratch budget_tech_$name] extract.tech]
+    set text [text_of [file join [::fan::kit::root] ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]]
+    ::fan::write $path [apply [list text $edit] $text]
+    return $path
+}
+
+# ----------------------------------------------------------------------------
+#  Kit values and bottom plates
+# ----------------------------------------------------------------------------
+
+test layer-metal5 {Metal5 to the substrate, typical style of the kit's Magic rules} -body {
+    ::fan::kit::layer_cap metal5
+} -result {7.136 27.527}
+
+test layer-metal2 {Metal2 to the substrate, typical style} -body {
+    ::fan::kit::layer_cap metal2
+} -result {18.180 34.798}
+
+test layer-unknown {a layer that is no metal stops} -body {
+    ::fan::kit::layer_cap poly
+} -returnCodes error -result {no wiring layer 'poly', expected metal1 to metal7}
+
+test layer-missing {missing extraction rules stop} -body {
+    ::fan::kit::layer_cap metal5 [file join $::cases no_such.tech]
+} -returnCodes error -match glob -result {cannot read the kit's extraction rules at *no_such.tech}
+
+test layer-garbled {a garbled typical value stops with file and line} -body {
+    set path [tech_case garbled {regsub {(defaultareacap\s+allm5 metal5\s+)7\.136} $text {\1seven} }]
+    ::fan::kit::layer_cap metal5 $path
+} -returnCodes error -match glob -result {*extract.tech:*: garbled defaultareacap of metal5, 'seven'}
+
+test layer-absent {rules without a typical Metal5 edge value stop} -body {
+    set path [tech_case absent {regsub {defaultperimeter\s+allm5 metal5\s+27\.527} $text {} }]
+    ::fan::kit::layer_cap metal5 $path
+} -returnCodes error -match glob -result {*extract.tech: no typical defaultperimeter of metal5 to the substrate}
+
+test layer-twice {a value given twice in the typical style stops} -body {
+    set path [tech_case twice {regsub {(defaultareacap\s+allm5 metal5\s+7\.136)} $text "\\1\n defaultareacap allm5 metal5 7.2"}]
+    ::fan::kit::layer_cap metal5 $path
+} -returnCodes error -match glob -result {*: defaultareacap of metal5 given twice in the typical style}
+
+# 10 pF in four squares of 2.5 pF: 40.83 um of MIM, 42.03 um of Metal5 with
+# the 0.6 um surround, 7.136 aF/um2 and 27.527 aF/um by hand.
+test plate-hand {the plate of 10 pF in four pieces against the hand figure of 68.9 fF} -body {
+    set hand [expr {4 * (7.136 * 42.03 * 42.03 + 27.527 * 4 * 42.03) * 1e-3}]
+    list [format %.2f $hand] [near [::fan::kit::cmim_plate 10.0 4] $hand 0.05]
+} -result {68.93 agree}
+
+test plate-pieces {more pieces of the same capacitance have more edge} -body {
+    expr {[::fan::kit::cmim_plate 10.0 4] > [::fan::kit::cmim_plate 10.0 1]}
+} -result 1
+
+test plate-no-piece {a cap_cmim of no piece stops} -body {
+    ::fan::kit::cmim_plate 10.0 0
+} -returnCodes error -result {a cap_cmim needs at least one piece, not '0'}
+
+# Every cap_cmim of the netlist whose bottom plate lies on a net of the
+# budget's network has its plate counted once on that net.
+test plates-cover {the plates cover every cap_cmim with its bottom plate on a signal net} -body {
+    set design [::fan::lna::design specs/lna_sizes.spec]
+    set nets [concat [::fan::lna::signal_nets $design] NGA NGB NGC]
+    set found [dict create]
+    foreach line [split [text_of sch/lna.spice] "\n"] {
+        if {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+cap_cmim w=([0-9.]+)u l=([0-9.]+)u} $line -> top bottom w l]
+                && $bottom in $nets} {
+            lassign [::fan::kit::layer_cap metal5] area edge
+            set side [expr {$w + 2 * [::fan::kit::mim_surround]}]
+            set ff [expr {($area * $side * $side + $edge * 4 * $side) * 1e-3}]
+            dict set found $bottom [expr {[dict exists $found $bottom] ? [dict get $found $bottom] + $ff : $ff}]
+        }
+    }
+    set plates [::fan::lna::plates $design]
+    set result {}
+    foreach net [lsort [concat [dict keys $found] [dict keys $plates]]] {
+        if {[dict exists $result $net]} {
+            continue
+        }
+        if {![dict exists $found $net] || ![dict exists $plates $net]} {
+            dict set result $net "only on one side"
+        } else {
+            dict set result $net [near [dict get $plates $net] [dict get $found $net] 0.01]
+        }
+    }
+    set result
+} -result {NGA agree NGC agree PGA agree PGB agree PGC1 agree PGC2 agree PGD agree PGL agree RFIN agree}
+
+# ----------------------------------------------------------------------------
+#  Budget entries of the targets
+# ----------------------------------------------------------------------------
+
+test entry-unknown {a budget on a net that is no signal net stops with file and line} -body {
+    targets_case unknown
+} -returnCodes error -match glob -result {*lna_budget_unknown.spec:*: 'budget Q' names no signal net, expected RFIN, X, *}
+
+test entry-negative {a budget below zero stops} -body {
+    targets_case negative
+} -returnCodes error -match glob -result {*lna_budget_negative.spec:*: 'budget X' must be a capacitance of zero or more, not '-1.0'}
+
+test entry-self {a coupling of a net with itself stops} -body {
+    targets_case self
+} -returnCodes error -match glob -result {*: 'coupling X:X' must name two different nets as A:B}
+
+test entry-repeat {the same pair given both ways stops} -body {
+    targets_case repeat
+} -returnCodes error -match glob -result {*: 'coupling Y:X' repeats 'X:Y'}
+
+test entry-garbled {a budget of a net without a value stops} -body {
+    targets_case garbled
+} -returnCodes error -match glob -result {*lna_budget_garbled.spec:*: 'budget*}
+
+test entry-missing {targets with a budget but no coupling stop the budget} -body {
+    ::fan::check::budget [targets_case missing]
+} -returnCodes error -match glob -result {*lna_budget_missing.spec:0: missing parameter 'coupling'}
+
+test entry-absent-net {a budget on Z stops for a C path of one inversion, which has no Z} -body {
+    ::fan::lna::budget [::fan::lna::design [file join $::cases lna_sizes_one.spec]]
+} -returnCodes error -result {specs/lna.spec: the budget names Z, which this design does not have}
+
+# ----------------------------------------------------------------------------
+#  Budgeted schematic
+# ----------------------------------------------------------------------------
+
+proc budgeted {} {
+    if {![info exists ::budgeted]} {
+        set out [scratch budget_netlist]
+        lassign [run_tool netlist -budget 1 -netlist $out/lna_budgeted.spice] status output
+        if {$status} {
+            error $output
+        }
+        set ::budgeted $out/lna_budgeted.spice
+    }
+    return $::budgeted
+}
+
+test budgeted-committed {sch/lna_budgeted.spice equals what the tool writes now} -body {
+    expr {[text_of sch/lna_budgeted.spice] eq [text_of [budgeted]]}
+} -result 1
+
+test budgeted-devices {the budgeted schematic holds the devices of the plain one and adds capacitors only} -body {
+    set plain [lsearch -all -inline -regexp [split [text_of sch/lna.spice] "\n"] {^X}]
+    set lines [split [text_of [budgeted]] "\n"]
+    set devices [lsearch -all -inline -regexp $lines {^X}]
+    set added [lsearch -all -inline -regexp $lines {^[^X*. ]}]
+    list [expr {$plain eq $devices}] [lsort -unique [lmap line $added {string index $line 0}]]
+} -result {1 C}
+
+test budgeted-values {every budget, coupling and plate stands in the budgeted schematic at its value} -body {
+    set design [::fan::lna::design specs/lna_sizes.spec]
+    set budget [::fan::lna::budget $design]
+    set found [dict create]
+    foreach line [split [text_of [budgeted]] "\n"] {
+        if {[regexp {^C\S+\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f$} $line -> a b ff]} {
+            dict set found [list $a $b] [expr {[dict exists $found [list $a $b]] ? [dict get $found [list $a $b]] + $ff : $ff}]
+        }
+    }
+    set bad {}
+    dict for {net ff} [dict get $budget wire] {
+        if {$ff > 0} {
+            dict set expected [list $net VSS] $ff
+        }
+    }
+    dict for {net ff} [dict get $budget plate] {
+        dict set expected [list $net VSS] [expr {[dict exists $expected [list $net VSS]] ? [dict get $expected [list $net VSS]] + $ff : $ff}]
+    }
+    dict for {pair ff} [dict get $budget coupling] {
+        if {$ff > 0} {
+            dict set expected [split $pair :] $ff
+        }
+    }
+    dict for {key ff} $expected {
+        if {![dict exists $found $key] || abs([dict get $found $key] - $ff) > 0.01} {
+            lappend bad $key
+        }
+    }
+    list [llength $bad] [expr {[dict size $found] == [dict size $expected]}]
+} -result {0 1}
+
+test budgeted-option {a budget option other than 0 or 1 stops} -body {
+    run_tool netlist -budget 2 -netlist [scratch budget_option]/lna.spice
+} -result {1 {fanlnasizer netlist: -budget takes 0 or 1, not '2'}}
+
+cleanupTests
