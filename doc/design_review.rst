@@ -34,8 +34,9 @@ every junction forward bias below 50 mV, at all seven corners on the
 extracted netlist. A project step in CI also runs the PDK's KLayout LVS
 (run_lvs.py) on the same GDS. The LNA exists as a schematic written from a
 sizing file that ``fanlnasizer solve`` writes (Sizing studies of the LNA,
-schematic), with
-its sp, noise, dc and ip3 testbenches. Its stage cells are drawn from the
+schematic), with its sp, noise, dc and ip3 testbenches, and as a budgeted
+schematic that adds the layout budget and the cap_cmim bottom plates, on
+which the sizing is made. Its stage cells are drawn from the
 netlist and pass DRC, both LVS and the ring checks (Stage cells of the LNA,
 layout). The assembly of the LNA, the register and the ctrl and model
 testbenches are not built yet.
@@ -106,8 +107,10 @@ run that covers each.
        term with the phase of the C path at 5 GHz and picks the C path form
        by NF. DR17 moves that choice to the worst corner.
      - Row nf runs at seven corners on the schematic and is missed
-       (7.95 dB at ss_hot with the match met, Sizing studies of the LNA,
-       section 4).
+       (9.33 dB at ss_hot on the plain schematic and 9.91 dB on the
+       budgeted one for the resized design, 7.95 dB for the second study's
+       design before the budget, Sizing studies of the LNA, sections 4
+       and 7).
        ``fanlnasizer probe`` splits F - 1 by device in simulation and
        ``fanlnasizer solve`` from the tables; they agree within 0.08, and
        the C path gives 0.8 of F - 1 at ss_hot against 3.0 from B.
@@ -117,9 +120,11 @@ run that covers each.
      - high
      - Transimpedance stage D drives the load, and B and C2 sum as currents
        into S.
-     - Row gain runs at seven corners on the schematic and is met (16.0
-       to 20.3 dB). The project row peaking holds the gain over 0.1 to
-       20 GHz to 1 dB above the band, and is met (0.45 to 0.95 dB).
+     - Row gain runs at seven corners on the schematic and is met (15.9
+       to 20.1 dB on the plain schematic, 14.3 to 19.1 dB on the budgeted
+       one). The project row peaking holds the gain over 0.1 to 20 GHz to
+       1 dB above the band; it is met on the plain schematic (0.36 to
+       0.98 dB) and missed on the budgeted one (1.36 dB at ss_hot).
    * - DR5
      - The no_guard_ring fault could not fail LU.b, because the PDK's deck
        counts the BN tap inside each isolbox as a substrate tie.
@@ -279,8 +284,8 @@ The table below gives each case and its outcome.
        chosen by its worst NF over the seven corners, and RF, gmB and the C
        path current are split again until 4.5 dB closes at ss_hot. The
        noise testbench runs at the temperature of each corner, and the
-       schematic's worst NF falls at ss_hot (7.95 dB in the chosen
-       design). The solver scales every noise term with the corner's
+       schematic's worst NF falls at ss_hot (9.33 dB in the resized
+       design on the plain schematic). The solver scales every noise term with the corner's
        temperature and judges NF by its worst corner.
 
 
@@ -367,11 +372,13 @@ study (Sizing studies of the LNA, schematic) or by a test.
      - The rows are weighed in order: S11, gain, current, IIP3 and body
        current first at every corner, then the least NF, with three
        recorded attempts and the floor from the tables.
-     - The chosen design meets every row but NF at every corner on the
-       schematic. Five attempts at NF are recorded (section 4 of the
-       study), and the floor from the tables is 5.0 dB at ss_hot from B
-       and RF alone with the whole capacitance budget at X (section 5).
-       Row nf stays pending at 7.95 dB.
+     - The resized design meets every row but NF at every corner on the
+       plain schematic, and every binding row but NF on the budgeted one.
+       Five attempts at NF are recorded (section 4 of the study), and the
+       floor from the tables at RF of 250 ohm with B's present ratio is
+       5.0 dB at ss_hot from B and RF alone with the whole capacitance at
+       X that S11 allows (section 5); DR29 keeps the floor open. Row nf
+       stays pending at 9.33 dB (plain) and 9.91 dB (budgeted).
    * - DR19
      - The stage current sources ran in their linear region, so the trip
        voltages set the current.
@@ -381,15 +388,15 @@ study (Sizing studies of the LNA, schematic) or by a test.
      - The dc testbench prints src_margin_mv, cross-checked against a
        separate operating point within 0.001 mV (tests/lna_dc.test), and
        the project row src_margin holds it above 0. The first design gives
-       -167.7 to -352.2 mV, the chosen design 201.7 to 293.7 mV.
+       -167.7 to -352.2 mV, the resized design 192.4 to 286.2 mV.
    * - DR20
      - A constant-gm budget at tt breaks 8 mA at ff_hot.
      - high
      - The tt budget follows from the reference's law at ff_hot.
      - The summed reference (constant-gm and VGS/R cores) draws 1.11 times
        the tt current at ff_hot; the solver holds idd 0.3 mA inside the
-       row at every corner (7.60 mA at ff_hot). A law that spends more
-       current hot is attempt 1 of the study.
+       row at every corner (7.72 mA at ff_hot in the resized design). A
+       law that spends more current hot is attempt 1 of the study.
    * - DR21
      - While NF is unmet, sign_flip cannot turn row nf from pass to fail.
      - high
@@ -416,23 +423,116 @@ study (Sizing studies of the LNA, schematic) or by a test.
        VSS, its plates counted at S.
      - The netlist writer draws that switch (tests/lna.test, gain-switch),
        and both steps are measured at every corner with the switch at its
-       final size. A 5 um switch with 30 ohm of RG and 4 pF on each side
-       holds the low step at 5.1 to 8.9 dB and its S11 at -11.0 dB or
-       better; its on-resistance of 116 to 166 ohm rises hot, which
-       shrinks the step where the high gain is lowest.
+       final size. In the resized design a 5 um switch with 30 ohm of RG
+       and 1.5 pF on each side holds the low step at 4.3 to 9.1 dB and its
+       S11 at -10.5 dB or better on the budgeted schematic, with the plates
+       of both capacitors counted; the on-resistance of the second study's
+       switch, 116 to 166 ohm, rises hot, which shrinks the step where the
+       high gain is lowest.
    * - DR24
      - Rows closed on a schematic without the final switch and wiring move
        afterwards.
      - medium
      - The schematic keeps S11 1.5 dB inside its limit and carries the
        switch at its final size.
-     - The solver holds S11 at -11.5 dB or better (the margin in
-       specs/lna.spec), and the chosen design gives -11.62 dB at ss_hot
-       with the switch in place. The NF attempts are to be run again on the
+     - The margin of 1.5 dB for the wiring gave way to the budgeted
+       schematic of DR25, on which the solver holds S11 0.3 dB inside its
+       limit with the switch and the wiring in place (-10.87 dB at ss_hot
+       in the resized design). The NF attempts are to be run again on the
        extracted netlist once the layout exists.
 
 
-4 What the reviews could not see
+4 Cases of the fourth review
+============================
+
+Magic's extraction of the stage cells and runs of the chosen schematic
+with its parasitics added led to a fourth review of the plan (the
+architecture, sections 1.7, 5.1 to 5.3, 6.2 and 10). It found the five
+cases below, numbered on from DR24. Each is covered by a step of the tool,
+a test or a run named in the last column, or stands on the pending list
+until the step that covers it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR25
+     - Budgets set net by net do not add up: with X 35, RFIN 25, Y 40,
+       Z 40, S 50 and RFOUT 30 fF added together at ss_hot the gain fell
+       to 13.93 dB, the low step to 3.84 dB, its S11 to -9.41 dB, and the
+       peaking rose to 1.61 dB.
+     - high
+     - The budgets are held together on a budgeted schematic, in both gain
+       steps and with peaking, and the design is resized on it before
+       layout.
+     - specs/lna.spec holds the budget, ``fanlnasizer netlist -budget 1``
+       writes sch/lna_budgeted.spice, the solver holds the budgeted and the
+       plain schematic at once, and ``make budgeted`` (in CI) prints every
+       row on the budgeted schematic at every corner. The resized design
+       holds s11, gain, idd, iip3, ibody, gain_low, s11_low and src_margin
+       there; peaking (1.36 dB at ss_hot) and NF stand pending. Only inner
+       nets of 10 to 15 fF hold the gain there together with the plain
+       schematic's peaking (Sizing studies of the LNA, section 7).
+       ``make parasitics`` holds an extracted layout to the budget; it has
+       no layout of lna to run on yet.
+   * - DR26
+     - CIN's bottom plate is not in the kit's cap_cmim model, so the
+       schematic never sees it: 69 fF for 10 pF by the kit's Metal5
+       values.
+     - high
+     - The solver computes the plate from the kit's Metal5 values for the
+       CIN it chooses and adds it at RFIN with the feed wire.
+     - ``::fan::kit::cmim_plate`` reads the kit's Magic extraction rules
+       and the PCell's Metal5 surround. The plate of every cap_cmim on a
+       signal net is in the solver and in the budgeted schematic, and
+       CIN is in the search, held below 10 ohm at 3 GHz at every corner.
+       tests/budget.test holds the plate of 10 pF against the hand figure
+       (68.93 fF), and the solver's S11 with the plates alone against a
+       schematic run with the same capacitors at ss_hot within 0.3 dB.
+       Row s11 after extraction comes with the layout.
+   * - DR27
+     - klayout-pex's netlist holds an isolbox device for each NMOS tile,
+       which signoff refuses as extracted; klayout-pex exits 0 even then;
+       ``signoff extract`` runs no Magic on a configuration that names
+       extracted; unlabelled internal nets keep the extractor's names.
+     - high
+     - The pex step removes the isolbox devices and reports them, decides
+       the extractor before ``signoff run``, takes the fallback from a
+       configuration without extracted, and every net that a testbench
+       finds by name is labelled on metal.
+     - Not built yet. own:pex:klayout_pex stands in signoff/pending until
+       the extraction step; the labels come with the whole layout.
+   * - DR28
+     - MOS decoupling between VDD and VSS stays biased in power-down and
+       leaks about 220 nA a picofarad at ff_hot, so about 2 pF spends the
+       margin of the power-down row.
+     - medium
+     - Every bypass and decoupling capacitor stays cap_cmim.
+     - tests/lna.test (kit-devices, no-mos-decoupling): every capacitor of
+       the netlist is cap_cmim and no transistor has its drain on its
+       source with its gate elsewhere. Rows ipd_static (0.52 uA at ff_hot
+       on the schematic) and ipd after extraction come with the layout
+       and the register.
+   * - DR29
+     - The floor of NF over RF alone holds B's gamma and gm per femtofarad
+       at the chosen PMOS-to-NMOS ratio; with B's signal gm from its NMOS
+       the B and RF floor at RF of 250 ohm is 4.26 dB before the noise of
+       the PMOS source.
+     - medium
+     - The floor is worked over RF and B's NMOS share of gm, with the
+       source PMOS at its largest VDSAT and its noise counted.
+     - Not built yet (the extraction step). Section 5 of the sizing study
+       and the pending row of nf/schematic say what was shown, the floor
+       at RF of 250 ohm with B's present ratio and the five attempts, and
+       no longer that 4.5 dB is out of reach.
+
+
+5 What the reviews could not see
 ================================
 
 The first review worked from short schematic-level ngspice runs on the PDK's

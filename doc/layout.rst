@@ -59,14 +59,14 @@ ports run up to the top edge of the cell and are labelled there on Metal3.
 3 Input array
 =============
 
-The NMOS gated by X (A with 13 fingers, B with 15) are each drawn as two
-tiles, 7 and 6 for A and 8 and 7 for B, every tile in its own isolbox. The
+The NMOS gated by X (A with 15 fingers, B with 12) are each drawn as two
+tiles, 8 and 7 for A and 6 and 6 for B, every tile in its own isolbox. The
 tiles are stacked as B A A B. A sits in the middle because its threshold
 offset moves NF the most of the two (Mismatch spread and sensitivity of
 the LNA, section 2), and the middle tiles have the same neighbours on both
-sides. With halves of unequal size, and the fingers counted at the slot
-pitch, the centroids of A and B sit 0.04 and 0.10 of a pitch from the
-array's centre. The figure below is drawn from
+sides. With the halves of A unequal, and the fingers counted at the slot
+pitch, the centroid of A sits 0.03 of a pitch from the array's centre and
+that of B on it. The figure below is drawn from
 build/gds/lna_input.gds by ``make layout-images``, and the slot at its top is
 the PMOS of A.
 
@@ -88,10 +88,10 @@ after its merging of parallel and series devices, isolboxes included.
 Cell        DRC       LVS (signoff),      LVS (KLayout),      Wiring (fF)  Rings and ties
                       devices matched     devices matched
 ==========  ========  ==================  ==================  ===========  =================
-lna_input   clean     53, 10 ports        38 (6 isolboxes)    923.5        1 ladder, 6 ties
-lna_cpath   clean     42, 8 ports         33 (4 isolboxes)    518.3        1 ladder, 4 ties
+lna_input   clean     53, 10 ports        37 (6 isolboxes)    872.9        1 ladder, 6 ties
+lna_cpath   clean     42, 8 ports         34 (4 isolboxes)    515.0        1 ladder, 4 ties
 lna_c2      clean     21, 8 ports         16 (2 isolboxes)    198.1        1 ladder, 2 ties
-lna_output  clean     30, 9 ports         24 (2 isolboxes)    507.9        1 ladder, 2 ties
+lna_output  clean     30, 9 ports         23 (2 isolboxes)    448.4        1 ladder, 2 ties
 lna_bias    clean     48, 8 ports         44                  1118         1 ladder, none
 ==========  ========  ==================  ==================  ===========  =================
 
@@ -118,16 +118,16 @@ the cap_cmim area that the cell holds.
 ==========  ===========  =============
 Cell        Area (um2)   cap_cmim (um2)
 ==========  ===========  =============
-lna_input   41093        11669
-lna_cpath   14412        3250
+lna_input   35576        9252
+lna_cpath   14188        3167
 lna_c2      6063         1500
-lna_output  24868        7750
+lna_output  17255        4501
 lna_bias    48079        14669
-Sum         134515       38838
+Sum         121161       33089
 ==========  ===========  =============
 
 The stretch row area holds the LNA to 20000 um2. The cap_cmim alone take
-38838 um2, so the row is out of reach with these capacitors. The cells are
+33089 um2, so the row is out of reach with these capacitors. The cells are
 also loose: the trunks run beside the caps' column, and every slot of a
 cell's ladder is as wide as its widest slot.
 
@@ -146,54 +146,60 @@ net). The figure of a pair such as X:Y is the capacitance between its two
 nets.
 
 The figures below were made by ``make parasitics-cells``, which extracts
-the five cells as drawn and runs ``fanlnasizer parasitics -partial 1`` on
-lna_input alone and on the five cells together. The budgeted nets that
-lna_input holds are listed below. The others (Z, RFOUT, PGC1, PGL, PGC2
-and PGD) lie in other cells and are reported as absent.
+the five cells as drawn for the resized design (Sizing studies of the LNA,
+section 7) and runs ``fanlnasizer parasitics -partial 1`` on lna_input
+alone and on the five cells together, against the budget of that section.
+The budgeted nets that lna_input holds are listed below. The others (Z,
+RFOUT, PGC1, PGL, PGC2 and PGD) lie in other cells and are reported as
+absent.
 
 ========  ===========  ===========  ==========
 Net       Figure (fF)  Budget (fF)  Over (fF)
 ========  ===========  ===========  ==========
-RFIN      110.3        83.9         26.3
-X         119.4        35.0         84.4
-Y         67.2         40.0         27.2
-S         54.5         50.0         4.5
-PGA       50.3         22.1         28.2
-PGB       55.9         23.6         32.4
-X:Y       2.6          1.0          1.6
-X:S       2.4          1.0          1.4
+RFIN      87.2         63.3         23.9
+X         112.4        35.0         77.4
+Y         66.2         10.0         56.2
+S         48.6         15.0         33.6
+PGA       52.6         18.6         34.0
+PGB       52.4         16.3         36.1
+X:Y       2.7          1.0          1.7
+X:S       2.3          1.0          1.3
 ========  ===========  ===========  ==========
 
-X holds 124.4 fF in all. Of this, 49.8 fF is to VSS, 18.0 and 17.6 fF are
-to the bodies of A and B (bna, bnb), 14.6 fF is to RFIN and 5.0 fF is to Y
-and S, which is held as coupling. The sum over the five
+X holds 117.4 fF in all. Of this, 44.6 fF is to VSS, 18.2 and 17.4 fF are
+to the bodies of A and B (bna, bnb), 13.0 fF is to RFIN and 5.0 fF is to Y
+and S, which is held as coupling. RFIN holds CIN's bottom plate of
+48.3 fF, so its wiring is 38.9 fF against 15 fF. The sum over the five
 cells is listed below. It holds every budgeted net, but none of the wiring
 between the cells, which the assembled LNA will add.
 
 ========  ===========  ===========  ==========
 Net       Figure (fF)  Budget (fF)  Over (fF)
 ========  ===========  ===========  ==========
-RFIN      110.3        83.9         26.3
-X         119.4        35.0         84.4
-Y         95.6         40.0         55.6
-Z         67.4         40.0         27.4
-S         125.2        50.0         75.2
-RFOUT     59.9         30.0         29.9
-PGA       50.3         22.1         28.2
-PGB       55.9         23.6         32.4
-PGC1      35.9         9.8          26.0
-PGL       36.0         8.9          27.0
+RFIN      87.2         63.3         23.9
+X         112.4        35.0         77.4
+Y         93.8         10.0         83.8
+Z         66.7         10.0         56.7
+S         111.2        15.0         96.2
+RFOUT     52.7         10.0         42.7
+PGA       52.6         18.6         34.0
+PGB       52.4         16.3         36.1
+PGC1      34.6         8.9          25.6
+PGL       35.9         8.9          27.0
 PGC2      23.4         8.0          15.5
-PGD       49.4         22.1         27.4
-X:Y       2.6          1.0          1.6
-X:S       2.4          1.0          1.4
+PGD       50.5         17.8         32.6
+X:Y       2.7          1.0          1.7
+X:S       2.3          1.0          1.3
 ========  ===========  ===========  ==========
 
 Every figure is over its budget, so the target fails, as expected of the
-cells as drawn. Nets are summed by name, so the internal joints of the
-rppd banks, which Magic names by position (net_3_2_0) and which recur from
-cell to cell, are also added together in the report's table of every net.
-No budgeted net is among them.
+cells as drawn, whose terminals all run to trunk columns. The inner nets
+are furthest over: S, Y and Z carry 6 to 9 times their budget, and the
+budgets of 10 to 15 fF on them are the ones that the gain row at ss_hot
+needs. Nets are summed by name, so the internal joints of the rppd banks,
+which Magic names by position (net_3_2_0) and which recur from cell to
+cell, are also added together in the report's table of every net. No
+budgeted net is among them.
 
 The extraction was checked against the kit's values on a lone Metal2 line
 of 100 um by 1 um, away from anything else. Magic gave 8.847 fF, and the

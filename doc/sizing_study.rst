@@ -254,26 +254,41 @@ signal at S lags, so the share of B at 34.4 mS is 1.93 and with RF (0.23)
 the floor of B and RF alone is 2.16, or 5.0 dB at ss_hot. Every other
 source adds to it. At the chosen design's shares D, RD, the C path and A
 add 1.96, which gives 7.1 dB at ss_hot with B at the whole capacitance
-budget, against 7.91 dB simulated. NF of 4.5 dB (F - 1 of 1.82) at ss_hot
-is out of reach of this topology within the S11 row.
+budget, against 7.91 dB simulated.
 
 At tt (T/T0 of 1.035) B gives 27.6 mS for 258 fF at X (17.0 GHz), and the
 same scaling gives 5.5 dB with B at the whole budget against 6.03 dB
-simulated, so the row is missed at tt as well.
+simulated.
+
+What this section shows is the floor at RF of 250 ohm with B at its
+present PMOS-to-NMOS ratio (gamma 1.21, 15.6 GHz), together with the five
+attempts of section 4, none of which reached 4.5 dB. It does not show NF
+of 4.5 dB to be out of reach of the topology. The floor is not yet worked
+over RF and over the share of B's gm that its NMOS carries: with B's
+signal gm from its NMOS (gamma 0.90) the B and RF floor at RF of 250 ohm is
+4.26 dB before the noise of the PMOS source is added (Design review,
+DR29). That floor belongs to the extraction step, and until it stands the
+question stays open.
 
 
-6 Chosen design at every corner
-===============================
+6 Chosen design of the second study at every corner
+====================================================
 
-specs/lna_sizes.spec is written by ``fanlnasizer solve`` (A 3.25, B 3.75,
+The design of this section was chosen on the plain schematic, without
+the wiring of the layout and without the bottom plates of its cap_cmim.
+Section 7 resizes it on the budgeted schematic, and that resized design
+is now the one in specs/lna_sizes.spec. The figures below are kept as the
+second study's result.
+
+The sizing was written by ``fanlnasizer solve`` (A 3.25, B 3.75,
 C1 1, L 0.75, C2 0.5 and D 3.25 units, two inversions, RF 250 ohm, RD
 425 ohm, sink 25 and diode 2 fingers) from a template that carries the
-gain step of section 7. Its figures at every corner are given below
+gain step of section 8. Its figures at every corner are given below
 (``specs/study/run.sh specs/lna_sizes.spec``). They are taken on the
 netlist as the stage cells draw it (Stage cells of the LNA, layout): every
 stage tile has a dummy finger at each end, and the NMOS of A and B are each
 cut into two tiles for the common-centroid input array. The figures of the chosen design
-in sections 4, 5, 7, 8 and 9 were taken on the netlist before the dummies and
+in sections 4, 5, 8, 9 and 10 were taken on the netlist before the dummies and
 the tiles, which gave S11 of -11.51 dB and gain of 16.12 dB at ss_hot. The
 dummies on Y, S, Z and RFOUT (the right dummy of a tile of an odd finger
 count has its drain on the tile's drain) cost 0.02 dB of S11 and 0.13 dB of
@@ -312,41 +327,212 @@ With stage A cut to 1.75 units (the half_width fault), S11 is -7.5 to
 sign, NF at tt is 15.1 dB against 6.0 dB (tests/lna.test).
 
 
-7 Gain step
+7 Layout budget and the resized design
+======================================
+
+7.1 Budget
+----------
+
+The layout adds capacitance to every signal net, and the kit's cap_cmim
+model leaves out the bottom plate, which the schematic therefore never
+sees. Both are added to the schematic at once, as capacitors of the
+budgeted schematic (sch/lna_budgeted.spice, ``fanlnasizer netlist -budget
+1``), which holds the devices of the plain schematic and nothing else. The
+plain schematic stays the netlist that LVS compares. The wiring of each
+net is the budget of specs/lna.spec. The plate of every cap_cmim whose
+lower plate lies on a signal net is computed from the kit's typical Metal5
+values (7.136 aF/um2 and 27.527 aF/um, the values that Magic's extraction
+uses at every corner) for the Metal5 that the PCell draws, 0.6 um beyond
+the MIM on each side. For 10 pF in four squares this gives 68.9 fF, which
+tests/budget.test holds against the same figure worked by hand. The solver
+builds the same capacitors into its network, so CIN's size is weighed
+against both its plate at RFIN and its reactance, which the solver holds
+below 10 ohm at 3 GHz at every corner.
+
+The budget chosen and the plates of the resized design are listed below.
+
+========  ============  =============  ===========
+Net       Wiring (fF)   Plates (fF)    Total (fF)
+========  ============  =============  ===========
+RFIN      15            48.3 (CIN)     63.3
+X         35            0              35
+Y         10            0              10
+Z         10            0              10
+S         15            0              15
+RFOUT     10            0              10
+PGA       5             13.6 (CCA)     18.6
+PGB       5             11.3 (CCB)     16.3
+PGC1      5             3.9            8.9
+PGL       5             3.9            8.9
+PGC2      5             3.0            8.0
+PGD       5             12.8 (CCD)     17.8
+NGA       0             11.3 (CGS)     11.3
+NGC       0             11.3 (CGO)     11.3
+X to Y    1             0              1
+X to S    1             0              1
+========  ============  =============  ===========
+
+7.2 Budget against the rows
+---------------------------
+
+The rows hold the budget together. Until the layout exists, signoff
+judges the rows of the LNA on the plain schematic, where the second
+study's design met every row but NF, so the plain schematic must keep
+peaking within 1 dB and the low step below 10 dB. The budgeted schematic
+must hold S11, gain, the current and both rows of the low step. The solver
+therefore evaluates each sizing on both: the budgeted schematic against
+every bound, and the plain one against the peaking of the design targets
+and the upper end of the low step. Its margins are 0.3 dB on S11 in both
+steps and on the low step's window, 0.2 dB on gain, 0.05 dB on peaking and
+0.3 mA on the current (specs/lna.spec). The capacitance at S, Y, Z and
+RFOUT lowers the gain at 5 GHz and raises the gain below the band against
+the band, so the gain that the budgeted schematic needs at ss_hot and the
+peaking that the plain one may show pull RD in opposite ways.
+
+Each budget below was tried by ``fanlnasizer solve`` with its eight
+refinement runs on a copy of the targets under build/explore (the wiring
+of X and RFIN, and of PGx where not given, as in 7.1). The figures are the
+solver's, corrected by its runs, at the worst corner (ss_hot for gain,
+peaking and NF, ff_hot for the current).
+
+==================================  ==========  ==========  ========  ========  ========
+Wiring of Y, Z, S, RFOUT, PGx (fF)  Gain,       Peaking,    Idd       S11       NF
+                                    budgeted    plain       (mA)      (dB)      (dB)
+                                    (dB)        (dB)
+==================================  ==========  ==========  ========  ========  ========
+20, 20, 25, 15, 10 and 5            13.76       0.94        7.80      -10.91    10.02
+15, 15, 20, 10, 5                   14.22       1.07        7.57      -11.02    9.94
+15, 15, 20, 10, 5, X 30, RFIN 10    14.14       1.11        7.57      -11.01    9.60
+12, 12, 18, 12, 5                   14.22       1.01        7.57      -10.94    9.92
+10, 10, 15, 10, 5, X 40, RFIN 20    14.28       0.94        7.72      -10.65    9.92
+10, 10, 15, 10, 5 (chosen)          14.28       0.94        7.72      -10.87    9.91
+bound                               14.2        0.95        7.7       -10.7
+==================================  ==========  ==========  ========  ========  ========
+
+Only the smallest budget of the inner nets holds both the gain of the
+budgeted schematic and the peaking of the plain one, so it is the budget
+chosen. In earlier runs of the solver that held only the budgeted
+schematic, with its peaking held to 3 dB, every bound of the budgeted
+schematic held with Y and Z at 20 fF, S at 25 fF and RFOUT at 15 fF (gain
+14.18 dB at ss_hot in simulation), but that design peaked by 1.93 dB on
+the plain schematic and its low step reached 10.04 dB at ff_cold. In the
+same runs the set of DR25 (Y and Z at 40 fF, S at 50 fF, RFOUT at 30 fF)
+left the predicted gain at 13.9 dB at ss_hot and the current at 8.4 mA at
+ff_hot. The budgets of the inner nets are therefore the tightest
+constraint on the layout, and the input (X and RFIN) has slack: 40 fF at X
+and 20 fF at RFIN still hold S11 at -10.65 dB.
+
+The budgeted schematic holds the project's peaking row only with less
+gain. Its peaking is held by the solver to 3 dB (the response entry of
+specs/lna.spec), and it stands in signoff/pending with its figure.
+
+7.3 Resized design at every corner
+----------------------------------
+
+specs/lna_sizes.spec now holds the design that ``fanlnasizer solve`` wrote
+from the budget of 7.1 (A 3.75, B 3, C1 0.75, L 0.75, C2 0.5 and D 3.5
+units, two inversions, RF 200 ohm, RD 550 ohm, CIN 6.5 pF, RG 30 ohm
+coupled through 1.5 pF, sink 26 and diode 2 fingers). Its figures on the
+budgeted schematic at every corner are given below (``make budgeted``,
+which CI runs, through ``fanlnasizer corners -schematic
+sch/lna_budgeted.spice``).
+
+===============  =======  =======  =======  =======  =======  =======  =======
+Figure           tt       tt_cold  tt_hot   ss_cold  ss_hot   ff_cold  ff_hot
+===============  =======  =======  =======  =======  =======  =======  =======
+s11_db           -11.37   -11.38   -11.04   -11.56   -10.87   -11.03   -11.00
+gain_db          17.31    18.21    15.27    17.65    14.28    19.12    16.08
+peaking_db       0.85     0.82     0.97     1.14     1.36     0.51     0.64
+nf_db            7.87     6.67     9.66     6.77     9.91     6.47     9.46
+iip3_dbm         -5.37    -5.59    -4.60    -6.97    -5.21    -4.66    -4.27
+idd_ma           6.93     6.73     7.03     6.21     6.35     7.59     7.72
+ibody_ua         0.0006   3e-07    0.44     2e-07    0.39     3e-07    0.48
+src_margin_mv    245.9    255.3    227.7    219.8    192.4    286.2    262.6
+s11_low_db       -11.52   -11.65   -10.94   -11.62   -10.53   -11.46   -11.11
+gain_low_db      5.81     8.07     4.99     5.83     4.32     9.07     5.85
+===============  =======  =======  =======  =======  =======  =======  =======
+
+Rows s11, gain, idd, iip3, ibody, gain_low, s11_low and src_margin hold at
+every corner on the budgeted schematic. Peaking misses at ss_cold and
+ss_hot (1.36 dB), and NF at every corner. The gain sits 0.28 dB inside
+its row at ss_hot, the low step 0.32 dB inside at ss_hot, and S11 0.87 dB.
+
+The same design on the plain schematic is given below (``fanlnasizer
+corners``, the netlist that signoff judges until the layout exists).
+
+===============  =======  =======  =======  =======  =======  =======  =======
+Figure           tt       tt_cold  tt_hot   ss_cold  ss_hot   ff_cold  ff_hot
+===============  =======  =======  =======  =======  =======  =======  =======
+s11_db           -13.99   -13.81   -13.87   -14.28   -13.79   -13.02   -13.62
+gain_db          18.56    19.41    16.65    19.01    15.88    20.13    17.25
+peaking_db       0.61     0.59     0.69     0.84     0.98     0.36     0.44
+nf_db            7.41     6.26     9.13     6.33     9.33     6.09     8.98
+iip3_dbm         -5.68    -5.87    -5.04    -7.40    -5.84    -4.81    -4.56
+s11_low_db       -14.71   -14.69   -14.15   -14.97   -13.66   -13.92   -14.17
+gain_low_db      7.89     8.34     5.62     7.98     5.03     9.30     7.73
+===============  =======  =======  =======  =======  =======  =======  =======
+
+The dc figures are those of the budgeted table, since the budget adds no
+DC path. Every row but NF holds at every corner, with peaking 0.02 dB
+inside its row at ss_hot. With stage A cut to 2 units (the half_width
+fault), S11 on the plain schematic is -9.28 dB at ss_hot and -9.86 dB at
+tt_hot, so the fault is caught.
+
+7.4 Cost in NF
+--------------
+
+The resizing cost NF at every corner. The second study's design gave
+7.95 dB at ss_hot and 6.06 dB at tt on the plain schematic (section 6). On
+the budgeted schematic of 7.1 it gives 8.65 dB at ss_hot, but misses S11
+(-8.99 dB), gain (13.96 dB) and the low step's S11 (-8.30 dB) at ss_hot,
+because CIN's 68.9 fF plate and the budget at X take the match. The
+resized design gives 9.91 dB at ss_hot and 7.87 dB at tt on the budgeted
+schematic, 1.96 and 1.81 dB above the second study's design, and 9.33 and
+7.41 dB on the plain schematic. The resizing took B from 3.75 to 3 units
+and RF from 250 to 200 ohm to give the match the capacitance that the
+plate and the wiring take, and B, whose share of F - 1 at ss_hot and
+5 GHz is 4.95 of 8.55 in the solver's split of the resized design, sets
+the cost.
+
+
+8 Gain step
 ===========
 
-RG is coupled to S and RFOUT through 4 pF of cap_cmim on each side and
-switched by a 5 um NMOS whose terminals 20 kohm of rppd holds at VSS, with
-30 ohm of rppd (12 um wide) in series. ``fanlnasizer step`` measures, at
-every corner, the on-resistance of the switch (1/gds at the operating
-point), the loop gain of D (through RD at S) and of A (through RF at X) by
-the double injection of voltage and current at the break, and the step
-between the two gains at 4 GHz. Its table is given below.
+RG is coupled to S and RFOUT through 1.5 pF of cap_cmim on each side in
+the resized design and switched by a 5 um NMOS whose terminals 20 kohm of
+rppd holds at VSS, with 30 ohm of rppd (12 um wide) in series.
+``fanlnasizer step`` measures on the plain schematic, at every corner, the
+on-resistance of the switch (1/gds at the operating point), the loop gain
+of D (through RD at S) and of A (through RF at X) by the double injection
+of voltage and current at the break, and the step between the two gains
+at 4 GHz. Its table for the resized design is given below (``make step``).
 
 =========  ======  ================  ================  ================  ======  =======
 Corner     Switch  Loop of D, high   Loop of D, low    Loop of A, high   Step    Step by
            (ohm)   3, 4, 5 GHz       3, 4, 5 GHz       3, 4, 5 GHz       (dB)    hand (dB)
 =========  ======  ================  ================  ================  ======  =======
-tt         130.0   1.04 0.75 0.58    0.28 0.27 0.25    0.62 0.53 0.46    13.00   13.38
-tt_cold    118.2   1.06 0.77 0.59    0.27 0.25 0.24    0.64 0.55 0.47    13.52   13.89
-tt_hot     158.0   0.99 0.71 0.54    0.31 0.29 0.27    0.56 0.49 0.43    11.92   12.31
-ss_cold    123.5   0.99 0.71 0.54    0.26 0.24 0.23    0.60 0.51 0.44    13.57   13.99
-ss_hot     165.5   0.91 0.65 0.49    0.30 0.28 0.26    0.52 0.45 0.39    12.00   12.45
-ff_cold    116.0   1.15 0.84 0.64    0.28 0.27 0.26    0.71 0.61 0.52    13.09   13.39
-ff_hot     157.0   1.07 0.78 0.60    0.33 0.31 0.29    0.62 0.54 0.47    11.47   11.79
+tt         130.0   0.94 0.68 0.52    0.24 0.22 0.21    0.76 0.67 0.59    13.04   13.52
+tt_cold    118.2   0.96 0.69 0.53    0.22 0.21 0.20    0.79 0.69 0.61    13.48   13.96
+tt_hot     158.0   0.89 0.64 0.49    0.26 0.24 0.23    0.69 0.61 0.55    12.04   12.52
+ss_cold    123.5   0.89 0.64 0.48    0.21 0.20 0.19    0.74 0.64 0.57    13.59   14.02
+ss_hot     165.5   0.82 0.59 0.44    0.25 0.23 0.22    0.64 0.56 0.50    12.09   12.59
+ff_cold    116.0   1.04 0.76 0.58    0.24 0.22 0.21    0.86 0.75 0.66    13.02   13.55
+ff_hot     157.0   0.98 0.71 0.54    0.28 0.26 0.24    0.75 0.67 0.60    11.62   12.11
 =========  ======  ================  ================  ================  ======  =======
 
-Neither loop has a gain above 1 over the band: the loop of D is near 1 at
-3 GHz and falls to 0.5 to 0.6 at 5 GHz, and the loop of A stays below 0.8.
-RG therefore does not set the step by the ratio RD/(RD || RG) alone. The
-loop of D is still the larger, and switching RF would detune condition
-(1), so RG stays across RD. Because the step rests on the loop and on the
-switch, the switch is kept small: its on-resistance rises by a third from
-cold to hot, which shrinks the step by about 1.5 dB hot, where the high
-gain is lowest, and holds the low step within 5.1 to 8.9 dB over the seven
-corners (section 6), 1.1 dB inside each edge of its window. A 20 um
-switch with 300 ohm of RG gave a step of 4.6 dB, and RG of 130 ohm with the
-same switch spread the low step over 4.4 to 9.9 dB.
+Neither loop has a gain above 1 over the band but at ff_cold at 3 GHz:
+the loop of D is near 1 at 3 GHz and falls to 0.44 to 0.58 at 5 GHz, and
+the loop of A stays below 0.9. RG therefore does not set the step by the
+ratio RD/(RD || RG) alone. The loop of D is still the larger, and
+switching RF would detune condition (1), so RG stays across RD. Because
+the step rests on the loop and on the switch, the switch is kept small:
+its on-resistance rises by a third from cold to hot, which shrinks the
+step by about 1.5 dB hot, where the high gain is lowest, and holds the low
+step within 5.0 to 9.3 dB on the plain schematic and 4.3 to 9.1 dB on the
+budgeted one over the seven corners (section 7). In the second study's
+design (4 pF and 30 ohm) a 20 um switch with 300 ohm of RG gave a step of
+4.6 dB, and RG of 130 ohm with the same switch spread the low step over
+4.4 to 9.9 dB.
 
 The step by hand is worked from the operating point alone: node S carries
 the drain conductances and capacitances of B and C2 and the gate
@@ -355,9 +541,9 @@ drains of D and the 150 fF load, D the transconductance between them and
 its gate-drain overlap across the feedback, and the feedback is RD or RD in
 parallel with RG, the switch and both coupling capacitors. The
 transimpedance -(gm - Yf)/(Ys Yo + Yf (Ys + Yo + gm)) then gives the step
-within 0.45 dB at every corner. The ratio RD/(RD || (RG + Ron)) alone gives
-1.5 to 1.9 dB less, and the same ratio times T/(1 + T) of the measured
-loops gives 6 to 8 dB more, because with a loop gain below 1 the current
+within 0.50 dB at every corner. The ratio RD/(RD || (RG + Ron)) alone gives
+0.4 to 0.6 dB less, and the same ratio times T/(1 + T) of the measured
+loops gives 9 to 11 dB more, because with a loop gain below 1 the current
 into S that crosses the feedback directly is not small. tests/step.test
 checks the hand step against the simulated one at tt within 1 dB, and that
 twice the switch resistance leaves that band; it also checks the loop gain
@@ -367,79 +553,117 @@ The spread of both steps under mismatch at tt, from 400 samples, is given
 in the report Mismatch spread and sensitivity of the LNA.
 
 
-8 Prediction against simulation
+9 Prediction against simulation
 ===============================
 
 ``fanlnasizer solve`` predicts every stage from the tables at its current
 and body bias (gm, output conductance, gate, overlap and junction
 capacitances, gamma of each device, the coupling of the PMOS gate and the
-footer), and a nodal analysis gives S11, gain, NF, peaking and idd. It
-searches the stage units, RF, RD and the sink for the least worst NF that
-keeps S11 1.5 dB inside its limit, idd 0.3 mA inside its limit (the
-margins of specs/lna.spec), gain at its limit and peaking at 1 dB, with C2
-from condition (1) and the sign of the C path from the signed path gains.
-It then simulates the written sizing at its binding corners, one ngspice
-run a corner, and corrects RF, RD and the sink from the errors, within at
-most eight runs. For the chosen design it used all eight runs, at ss_hot,
-ff_hot and ss_cold. The table below gives its prediction from the tables
-beside the simulation of section 6.
+footer), and a nodal analysis of each gain step gives S11, gain, NF,
+peaking and idd. The low step closes the gain switch, whose on-resistance
+is taken from the footer stack of the split table (half the stack's
+resistance per um, 134 ohm for the 5 um switch at tt against 130 ohm
+measured in section 8). With a budget in the targets the network carries
+the capacitors of the budgeted schematic, and the plain network is
+evaluated beside it for the two bounds of 7.2. The search moves the stage
+units, RF, RD, CIN, RG, the step capacitors and the sink, with C2 from
+condition (1) and the sign of the C path from the signed path gains, to
+the least worst NF within the bounds. It then simulates the budgeted
+schematic of the written sizing at its binding corners, one ngspice run a
+corner, takes the errors as offsets and moves the stages of A, B and D,
+the resistors, the sink and the step capacitors again, within at most
+eight runs. For the resized design it used all eight, at ss_hot, ff_hot,
+ff_cold, ss_cold and tt_hot. The table below gives its prediction from the
+tables alone beside the budgeted schematic's simulation of 7.3.
 
-=========  ===============  ===============  ==============  ==============
-Corner     S11 (dB)         Gain (dB)        NF (dB)         Idd (mA)
-           predicted, sim   predicted, sim   predicted, sim  predicted, sim
-=========  ===============  ===============  ==============  ==============
-tt         -12.41, -12.59   18.93, 18.80     6.00, 6.03      6.86, 6.84
-tt_cold    -12.53, -12.73   19.82, 19.69     4.95, 4.98      6.67, 6.64
-tt_hot     -11.79, -11.94   16.92, 16.81     7.66, 7.68      6.93, 6.93
-ss_cold    -12.43, -12.62   19.53, 19.36     5.01, 5.06      6.15, 6.13
-ss_hot     -11.38, -11.51   16.27, 16.12     7.85, 7.91      6.26, 6.26
-ff_cold    -12.56, -12.77   20.47, 20.36     4.79, 4.80      7.52, 7.49
-ff_hot     -12.12, -12.26   17.42, 17.33     7.50, 7.50      7.61, 7.60
-=========  ===============  ===============  ==============  ==============
+=========  ===============  ===============  ==============  ==============  ===============
+Corner     S11 (dB)         Gain (dB)        NF (dB)         Idd (mA)        S11, low (dB)
+           predicted, sim   predicted, sim   predicted, sim  predicted, sim  predicted, sim
+=========  ===============  ===============  ==============  ==============  ===============
+tt         -11.22, -11.37   17.55, 17.31     7.79, 7.87      6.95, 6.93      -11.45, -11.52
+tt_cold    -11.21, -11.38   18.45, 18.21     6.60, 6.67      6.76, 6.73      -11.55, -11.65
+tt_hot     -10.94, -11.04   15.46, 15.27     9.60, 9.66      7.02, 7.03      -10.90, -10.94
+ss_cold    -11.40, -11.56   17.94, 17.65     6.67, 6.77      6.23, 6.21      -11.56, -11.62
+ss_hot     -10.79, -10.87   14.53, 14.28     9.80, 9.91      6.33, 6.35      -10.52, -10.53
+ff_cold    -10.84, -11.03   19.32, 19.12     6.43, 6.47      7.62, 7.59      -11.33, -11.46
+ff_hot     -10.89, -11.00   16.24, 16.08     9.43, 9.46      7.71, 7.72      -11.06, -11.11
+=========  ===============  ===============  ==============  ==============  ===============
 
-The prediction lies within 0.21 dB of the simulation in every figure at
-every corner, inside the 0.5 dB asked at tt and the 1 dB asked elsewhere.
-The search is local, so its result depends on the template that it starts
-from. IIP3 and the low step are not predicted.
+The prediction lies within 0.29 dB of the simulation in every figure at
+every corner. It overstates the gain by 0.16 to 0.29 dB, more than on the
+second study's design (0.09 to 0.17 dB before the budget), so the gain
+margin of 0.2 dB is spent by the model, and the runs' offsets carry the
+rest. The peaking at ss_hot is predicted at 1.30 dB on the budgeted and
+0.94 dB on the plain schematic, against 1.36 and 0.98 dB simulated. The
+search is local, so its result depends on the template that it starts
+from. IIP3 is not predicted.
+
+The solver's S11 with the plates alone (the budget of
+tests/cases/lna_budget_plate.spec, every wire at zero) is held against a
+schematic run with the same plate capacitors at ss_hot within 0.3 dB in
+tests/budget.test.
 
 
-9 Crossings
-===========
+10 Crossings
+============
 
-``tclsh benches/crossings.tcl lna`` ran the dc testbench and the sp deck on
-the chosen design's schematic once at the crossings that the ranges allow
-and the seven corners leave out. The figures are given below.
+``tclsh benches/crossings.tcl lna`` ran the dc testbench and the sp deck
+of the resized design once at the crossings that the ranges allow and the
+seven corners leave out, on the plain schematic and, with
+sch/lna_budgeted.spice as its netlist, on the budgeted one. The figures
+are given below, the dc figures and the plain schematic's first.
 
 ==============  =====  =======  =======  ======  =======  =======  ========
 Crossing        Idd    Ipd      Ibody    Margin  S11      Gain     Low step
                 (mA)   (uA)     (uA)     (mV)    (dB)     (dB)     (dB)
 ==============  =====  =======  =======  ======  =======  =======  ========
-ss_cold_1v0     3.73   0.00005  2e-08    99      -10.48   14.09    3.91
-ff_hot_1v0      6.07   0.50     0.16     107     -11.11   14.57    5.19
-ss_cold_bcs     7.05   0.0001   2e-07    190     -12.76   18.86    7.65
-ss_hot_bcs      7.53   0.023    0.41     141     -11.80   15.70    5.15
-ff_cold_wcs     6.25   0.002    4e-07    338     -12.65   20.36    8.63
-ff_hot_wcs      6.22   0.53     0.48     330     -11.77   17.18    5.90
-ff_hot_wcs_1v0  4.99   0.50     0.16     161     -10.67   14.50    4.73
-sf_hot          7.23   0.079    0.46     191     -12.02   17.12    6.32
-fs_hot          6.59   0.22     0.45     282     -11.82   16.46    5.20
+ss_cold_1v0     3.77   0.00005  2e-08    93      -12.55   13.83    3.89
+ff_hot_1v0      6.14   0.50     0.16     99      -12.87   14.48    5.15
+ss_cold_bcs     7.14   0.0001   2e-07    182     -13.68   18.64    8.05
+ss_hot_bcs      7.62   0.023    0.40     132     -13.55   15.57    5.06
+ff_cold_wcs     6.33   0.002    4e-07    332     -13.84   20.00    8.70
+ff_hot_wcs      6.32   0.52     0.47     323     -13.88   16.95    5.79
+ff_hot_wcs_1v0  5.06   0.50     0.16     154     -12.80   14.30    4.71
+sf_hot          7.33   0.079    0.44     183     -13.85   16.92    6.15
+fs_hot          6.69   0.21     0.43     274     -13.85   16.33    5.17
 ==============  =====  =======  =======  ======  =======  =======  ========
 
-At 1.2 V every row that the seven corners meet is met at every crossing,
-and the largest current is 7.53 mA at ss_hot with bcs passives, where the
-lower resistance lifts the reference. At 1.0 V S11 falls to -10.5 dB and
-the low step to 3.9 dB at ss_cold, and the low-step S11 to -9.8 dB. The
-1.0 V rows of the specification (s11_1v0, gain_1v0 and the others) are
-stretch rows, and the low step at 1.0 V is in no row, so these stand as
-listed results.
+The sp figures of the budgeted schematic at the same crossings are given
+below.
+
+==============  =======  =======  =========  ========
+Crossing        S11      Gain     S11, low   Low step
+                (dB)     (dB)     (dB)       (dB)
+==============  =======  =======  =========  ========
+ss_cold_1v0     -9.92    12.14    -9.48      3.11
+ff_hot_1v0      -10.24   13.18    -10.10     4.51
+ss_cold_bcs     -11.21   17.55    -11.49     5.93
+ss_hot_bcs      -10.75   14.32    -10.71     4.47
+ff_cold_wcs     -11.47   18.70    -11.68     8.42
+ff_hot_wcs      -11.05   15.44    -10.81     5.11
+ff_hot_wcs_1v0  -10.13   12.64    -9.70      3.95
+sf_hot          -11.05   15.58    -10.99     5.53
+fs_hot          -10.99   14.91    -10.85     4.52
+==============  =======  =======  =========  ========
+
+At 1.2 V every row that the seven corners meet is met at every crossing on
+both schematics. The least gain at 1.2 V is 14.32 dB on the budgeted
+schematic at ss_hot with bcs passives, and the largest current 7.62 mA at
+the same crossing, where the lower resistance lifts the reference. At
+1.0 V the plain schematic holds S11 but its gain falls to 13.8 dB and the
+low step to 3.9 dB at ss_cold, and the budgeted one falls to 12.1 dB of
+gain and -9.9 dB of S11 there. The 1.0 V rows of the specification
+(s11_1v0, gain_1v0 and the others) are stretch rows, and the low step at
+1.0 V is in no row, so these stand as listed results.
 
 
-10 Not built yet
+11 Not built yet
 ================
 
 The items below are still to come, in the order of the plan.
 
 - The assembly of the LNA from its stage cells (Stage cells of the LNA,
-  layout), then extraction, which decides whether the 1.49 dB left of the
-  S11 margin holds.
+  layout), drawn to the budget of section 7, then extraction, which
+  decides whether the rows of the budgeted schematic hold.
+- The floor of NF over RF and B's NMOS share of gm (section 5).
 - The register and its co-simulation testbench, and the hand-over views.

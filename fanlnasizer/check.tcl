@@ -21,7 +21,7 @@ namespace eval ::fan::check {
     # absence.
     variable optional {
         reference {gm_ohm positive vt_ohm positive gm_fingers count vt_fingers count}
-        response  {peaking_db positive}
+        response  {peaking_db positive budget_peaking_db positive}
         margins   {s11_db nonnegative s11_low_db nonnegative gain_db nonnegative
                    gain_low_db nonnegative peaking_db nonnegative idd_ma nonnegative}
     }

@@ -498,22 +498,24 @@ proc ::fan::lna::plates {design} {
 
 # The layout budget of a design in fF: wire, the wiring of each net to
 # VSS, plate, the bottom plates of the cap_cmim on signal nets, and
-# coupling between pairs of nets as A:B.  A budget on a net that the
-# design does not have stops.
+# coupling between pairs of nets as A:B.  A net of the budget that this
+# form of the C path does not draw (Z of a C path of one inversion) has no
+# wire, so its budget is left out.
 proc ::fan::lna::budget {design} {
     set checked [::fan::check::targets [dict get $design targets]]
     lassign [::fan::check::budget $checked] wire coupling
-    set nets [signal_nets $design]
-    set names [dict keys $wire]
-    foreach pair [dict keys $coupling] {
-        lappend names {*}[split $pair :]
-    }
-    foreach name $names {
-        if {$name ni $nets} {
-            error "[dict get $checked path]: the budget names $name, which this design does not have"
-        }
-    }
+    lassign [drawn_budget $design $wire $coupling] wire coupling
     return [dict create wire $wire plate [plates $design] coupling $coupling]
+}
+
+# The wire and coupling budgets of the nets that a design draws.
+proc ::fan::lna::drawn_budget {design wire coupling} {
+    set nets [signal_nets $design]
+    set kept_wire [dict filter $wire script {net ff} {expr {$net in $nets}}]
+    set kept_coupling [dict filter $coupling script {pair ff} {
+        expr {[lindex [split $pair :] 0] in $nets && [lindex [split $pair :] 1] in $nets}
+    }]
+    return [list $kept_wire $kept_coupling]
 }
 
 # The capacitors of the budgeted schematic.  They are ideal, and stand in

@@ -28,8 +28,15 @@ namespace eval ::fan::solve {
     variable figure_senses {
         s11_db max  gain_db min  nf_db max  idd_ma max  peaking_db max
         s11_low_db max  gain_low_min min  gain_low_max max
+        plain_peaking_db max  plain_gain_low_max max
     }
-    variable figure_keys {s11_db gain_db nf_db idd_ma peaking_db s11_low_db gain_low_min gain_low_max}
+    variable figure_keys {
+        s11_db gain_db nf_db idd_ma peaking_db s11_low_db gain_low_min gain_low_max
+        plain_peaking_db plain_gain_low_max
+    }
+
+    # figures of the solver's own runs, which simulate the budgeted schematic
+    variable run_keys {s11_db gain_db nf_db idd_ma peaking_db s11_low_db gain_low_min gain_low_max}
     variable passes      40                 ;# rounds of the coordinate search
 
     # Stages in signal order as {name input output}; L is the diode load.
@@ -156,14 +163,19 @@ proc ::fan::solve::split_lines {rows names} {
 }
 
 # Table of figures at every corner, as the tables give them (prefix raw_)
-# or with the offsets of the runs added (no prefix).
+# or with the offsets of the runs added (no prefix).  The two figures of
+# the plain schematic are given only beside a budgeted one.
 proc ::fan::solve::figure_lines {rows {prefix raw_}} {
-    set lines [list [format "%-9s %8s %8s %8s %8s %8s %8s %8s %8s" corner s11_db gain_db nf_db idd_ma peak_db \
-        s11_low low_min low_max]]
+    set lines [list [format "%-9s %8s %8s %8s %8s %8s %8s %8s %8s %8s %8s" corner s11_db gain_db nf_db idd_ma \
+        peak_db s11_low low_min low_max plain_pk plain_lo]]
     dict for {name row} $rows {
         set line [format "%-9s" $name]
         foreach key $::fan::solve::figure_keys {
-            append line [format " %8.2f" [dict get $row $prefix$key]]
+            if {[dict exists $row $prefix$key]} {
+                append line [format " %8.2f" [dict get $row $prefix$key]]
+            } else {
+                append line [format " %8s" -]
+            }
         }
         lappend lines $line
     }
@@ -178,7 +190,7 @@ proc ::fan::solve::record_lines {records} {
         "s11lo pred sim" "lomin pred sim" "lomax pred sim"]
     foreach record $records {
         set line [format "%-5s %-4s %-8s" [dict get $record round] [dict get $record run] [dict get $record corner]]
-        foreach key $::fan::solve::figure_keys {
+        foreach key $::fan::solve::run_keys {
             append line [format " %7.2f %7.2f" [dict get $record predicted_$key] [dict get $record simulated_$key]]
         }
         lappend lines $line

@@ -159,10 +159,12 @@ proc ::fan::solve::network {context sizes targets point models {step high}} {
 
     # layout budget and bottom plates
     if {[dict exists $targets budget]} {
-        dict for {net ff} [dict get $targets budget] {
+        lassign [::fan::lna::drawn_budget $sizes [dict get $targets budget] [dict get $targets coupling]] \
+            wire coupling
+        dict for {net ff} $wire {
             lappend c [node_of $net $nodes] "" [expr {$ff * 1e-15}]
         }
-        dict for {pair ff} [dict get $targets coupling] {
+        dict for {pair ff} $coupling {
             lassign [split $pair :] first second
             lappend c [node_of $first $nodes] [node_of $second $nodes] [expr {$ff * 1e-15}]
         }
@@ -219,10 +221,9 @@ proc ::fan::solve::stamp {network} {
     return $result
 }
 
-# S11, gain and NF at one frequency, and each source's part of F - 1.
-proc ::fan::solve::point {network stamped frequency} {
-    variable boltzmann
-    variable t0
+# The network driven by a source of 1 V behind RS at one frequency: the
+# factors of its matrix, the voltages at IN and OUT, and S11 and gain in dB.
+proc ::fan::solve::drive {network stamped frequency} {
     set n [dict get $stamped n]
     set index [dict get $stamped index]
     set omega [expr {2.0 * 3.141592653589793 * $frequency}]
@@ -231,8 +232,6 @@ proc ::fan::solve::point {network stamped frequency} {
     set in [dict get $index IN]
     set out [dict get $index OUT]
     set rs [dict get $network rs]
-
-    # a source of 1 V behind RS
     set b_re [lrepeat $n 0.0]
     lset b_re $in [expr {1.0 / $rs}]
     lassign [forward $factors $n $b_re [lrepeat $n 0.0]] vr vi
@@ -242,10 +241,22 @@ proc ::fan::solve::point {network stamped frequency} {
     set current [list [expr {(1.0 - [lindex $vin 0]) / $rs}] [expr {-[lindex $vin 1] / $rs}]]
     set zin [div $vin $current]
     set reflection [div [sub $zin [list $rs 0.0]] [add $zin [list $rs 0.0]]]
+    return [dict create factors $factors vin $vin vout $vout \
+        s11_db [expr {10.0 * log10([abs2 $reflection])}] gain_db [expr {10.0 * log10([abs2 $gain])}]]
+}
+
+# S11, gain and NF at one frequency, and each source's part of F - 1.
+proc ::fan::solve::point {network stamped frequency} {
+    variable boltzmann
+    variable t0
+    set n [dict get $stamped n]
+    set index [dict get $stamped index]
+    set rs [dict get $network rs]
+    set driven [drive $network $stamped $frequency]
 
     # every source through the transimpedance to OUT
-    lassign [adjoint $factors $n $out] wr wi
-    set reference [expr {4.0 * $boltzmann * $t0 * $rs * [abs2 $vout]}]
+    lassign [adjoint [dict get $driven factors] $n [dict get $index OUT]] wr wi
+    set reference [expr {4.0 * $boltzmann * $t0 * $rs * [abs2 [dict get $driven vout]]}]
     set terms [dict create]
     set total 0.0
     foreach {name a b density} [dict get $network noise] {
@@ -266,31 +277,14 @@ proc ::fan::solve::point {network stamped frequency} {
         dict set terms $name $part_sum
         set total [expr {$total + $part}]
     }
-    return [dict create s11_db [expr {10.0 * log10([abs2 $reflection])}] \
-        gain_db [expr {10.0 * log10([abs2 $gain])}] \
+    return [dict create s11_db [dict get $driven s11_db] gain_db [dict get $driven gain_db] \
         nf_db [expr {10.0 * log10(1.0 + $total)}] terms $terms]
 }
 
 # S11 and gain in dB at one frequency, without the noise.
 proc ::fan::solve::response {network stamped frequency} {
-    set n [dict get $stamped n]
-    set index [dict get $stamped index]
-    set omega [expr {2.0 * 3.141592653589793 * $frequency}]
-    set im [lmap value [dict get $stamped c] {expr {$omega * $value}}]
-    set factors [factor [dict get $stamped g] $im $n]
-    set in [dict get $index IN]
-    set out [dict get $index OUT]
-    set rs [dict get $network rs]
-    set b_re [lrepeat $n 0.0]
-    lset b_re $in [expr {1.0 / $rs}]
-    lassign [forward $factors $n $b_re [lrepeat $n 0.0]] vr vi
-    set vin [list [lindex $vr $in] [lindex $vi $in]]
-    set gain [div [list [lindex $vr $out] [lindex $vi $out]] $vin]
-    set current [list [expr {(1.0 - [lindex $vin 0]) / $rs}] [expr {-[lindex $vin 1] / $rs}]]
-    set zin [div $vin $current]
-    set reflection [div [sub $zin [list $rs 0.0]] [add $zin [list $rs 0.0]]]
-    return [dict create s11_db [expr {10.0 * log10([abs2 $reflection])}] \
-        gain_db [expr {10.0 * log10([abs2 $gain])}]]
+    set driven [drive $network $stamped $frequency]
+    return [dict create s11_db [dict get $driven s11_db] gain_db [dict get $driven gain_db]]
 }
 
 # Gain in dB at one frequency, without the noise.

@@ -188,9 +188,11 @@ proc ::fan::solve::binding {rows bounds done} {
 # Refines a sizing with at most runs ngspice runs, a run being one corner
 # of one sizing.  Each round simulates the corners that bind the current
 # sizing, takes the error of the prediction there as an offset of that
-# corner (the other corners take the mean offset), and moves RF, RD and the
-# sink to the best sizing under the corrected prediction.  Stops when the
-# runs are spent or every corner of the current sizing has been simulated.
+# corner (the other corners take the mean offset), and moves the stages
+# of A, B and D, the resistors, the sink and the step capacitors to the
+# best sizing under the corrected prediction, with C1 and L held.  Stops
+# when the runs are spent or every corner of the current sizing has been
+# simulated.
 proc ::fan::solve::refine {folder corners sizes template targets bounds runs jobs out sources} {
     variable runs_max
     variable round_runs
@@ -221,7 +223,7 @@ proc ::fan::solve::refine {folder corners sizes template targets bounds runs job
             set row [dict get $rows $name]
             set figures [dict get $simulated $name]
             set record [dict create round $round run $used corner $name sizing $path]
-            foreach key $::fan::solve::figure_keys {
+            foreach key $::fan::solve::run_keys {
                 dict set offsets $name $key [expr {[dict get $figures $key] - [dict get $row raw_$key]}]
                 dict set record predicted_$key [dict get $row raw_$key]
                 dict set record simulated_$key [dict get $figures $key]
@@ -230,15 +232,15 @@ proc ::fan::solve::refine {folder corners sizes template targets bounds runs job
             lappend done $name
         }
 
-        # The corrected prediction moves RF, RD and the sink.  Once the runs
-        # are spent, a simulated sizing that holds every bound stays.
+        # The corrected prediction moves the sizing.  Once the runs are
+        # spent, a simulated sizing that holds every bound stays.
         if {$used >= $runs} {
             set held [wide_rows [evaluate $folder $corners $sizes $targets $offsets] $offsets]
             if {[lindex [score $held $bounds] 0] == 0} {
                 break
             }
         }
-        set moved [search $folder $corners $sizes $targets $bounds $offsets {rf rd sink rg}]
+        set moved [search $folder $corners $sizes $targets $bounds $offsets {a b d rf rd sink rg step_cap}]
         if {[values [dict get $moved sizes]] ne [values $sizes]} {
             set sizes [dict get $moved sizes]
             set done {}

@@ -9,7 +9,10 @@
 # The bounds that the sizing must hold at every corner, each limit of the
 # locked table less the margin of the design targets: S11, gain and the
 # supply current, S11 and both ends of the gain in the low step, and the
-# gain peaking of the design targets.
+# gain peaking of the design targets.  Where the targets hold a layout
+# budget these are figures of the budgeted schematic, and the plain
+# schematic, which the rows judge until the layout exists, also holds the
+# peaking of the design targets and the upper end of the low step.
 proc ::fan::solve::bounds {limits targets} {
     foreach {entry key} {
         response peaking_db  margins s11_db  margins s11_low_db  margins gain_db
@@ -21,14 +24,26 @@ proc ::fan::solve::bounds {limits targets} {
     }
     set margins [dict get $targets margins]
     set margin_low [dict get $margins gain_low_db]
-    return [dict create \
+    set peaking [expr {[dict get $targets response peaking_db] - [dict get $margins peaking_db]}]
+    set low_max [expr {[::fan::limits::bound $limits gain_low max] - $margin_low}]
+    set result [dict create \
         s11_db       [list max [expr {[::fan::limits::bound $limits s11 max] - [dict get $margins s11_db]}]] \
         gain_db      [list min [expr {[::fan::limits::bound $limits gain min] + [dict get $margins gain_db]}]] \
         idd_ma       [list max [expr {[::fan::limits::bound $limits idd max] - [dict get $margins idd_ma]}]] \
-        peaking_db   [list max [expr {[dict get $targets response peaking_db] - [dict get $margins peaking_db]}]] \
+        peaking_db   [list max $peaking] \
         s11_low_db   [list max [expr {[::fan::limits::bound $limits s11_low max] - [dict get $margins s11_low_db]}]] \
         gain_low_min [list min [expr {[::fan::limits::bound $limits gain_low min] + $margin_low}]] \
-        gain_low_max [list max [expr {[::fan::limits::bound $limits gain_low max] - $margin_low}]]]
+        gain_low_max [list max $low_max]]
+    if {[dict exists $targets budget]} {
+        if {![dict exists $targets response budget_peaking_db]} {
+            error "the design targets hold no 'response budget_peaking_db'"
+        }
+        dict set result peaking_db [list max [expr {[dict get $targets response budget_peaking_db] \
+            - [dict get $margins peaking_db]}]]
+        dict set result plain_peaking_db [list max $peaking]
+        dict set result plain_gain_low_max [list max $low_max]
+    }
+    return $result
 }
 
 # How far figures lie outside the bounds, summed in their own units (dB,
@@ -89,6 +104,16 @@ proc ::fan::solve::evaluate {folder corners sizes targets offsets {wide 1}} {
         set name [dict get $corner name]
         input_reactance $folder $corner $sizes $targets
         set figures [corner_figures $folder $corner $sizes $targets "" $wide]
+
+        # the plain schematic beside the budgeted one
+        if {[dict exists $targets budget]} {
+            set plain [corner_figures $folder $corner $sizes [dict remove $targets budget coupling] "" $wide]
+            foreach key {peaking_db gain_low_max points network stamped} {
+                if {[dict exists $plain $key]} {
+                    dict set figures plain_$key [dict get $plain $key]
+                }
+            }
+        }
         set row [dict create]
         foreach key $::fan::solve::figure_keys {
             if {![dict exists $figures $key]} {
@@ -99,8 +124,10 @@ proc ::fan::solve::evaluate {folder corners sizes targets offsets {wide 1}} {
             dict set row $key [expr {$value + $shift}]
             dict set row raw_$key $value
         }
-        foreach key {points network stamped} {
-            dict set row $key [dict get $figures $key]
+        foreach key {points network stamped plain_points plain_network plain_stamped} {
+            if {[dict exists $figures $key]} {
+                dict set row $key [dict get $figures $key]
+            }
         }
         dict set rows $name $row
     }
@@ -124,13 +151,16 @@ proc ::fan::solve::input_reactance {folder corner sizes targets} {
 # Rows of evaluate with the peaking of each corner added.
 proc ::fan::solve::wide_rows {rows offsets} {
     dict for {name row} $rows {
-        if {[dict exists $row peaking_db]} {
-            continue
+        foreach prefix {"" plain_} {
+            if {[dict exists $row ${prefix}peaking_db] || ![dict exists $row ${prefix}network]} {
+                continue
+            }
+            set band_max [tcl::mathfunc::max {*}[lmap {frequency figures} [dict get $row ${prefix}points] \
+                {dict get $figures gain_db}]]
+            set value [peaking [dict get $row ${prefix}network] [dict get $row ${prefix}stamped] $band_max]
+            dict set rows $name raw_${prefix}peaking_db $value
+            dict set rows $name ${prefix}peaking_db [expr {$value + [offset $offsets $name ${prefix}peaking_db]}]
         }
-        set band_max [tcl::mathfunc::max {*}[lmap {frequency figures} [dict get $row points] {dict get $figures gain_db}]]
-        set value [peaking [dict get $row network] [dict get $row stamped] $band_max]
-        dict set rows $name raw_peaking_db $value
-        dict set rows $name peaking_db [expr {$value + [offset $offsets $name peaking_db]}]
     }
     return $rows
 }
@@ -175,8 +205,10 @@ proc ::fan::solve::worst_rows {rows} {
 proc ::fan::solve::score {rows bounds} {
     set worst [worst_rows $rows]
     set figures [dict map {key pair} $worst {lindex $pair 1}]
-    if {![dict exists $figures peaking_db]} {
-        dict unset bounds peaking_db
+    foreach key {peaking_db plain_peaking_db} {
+        if {![dict exists $figures $key]} {
+            dict unset bounds $key
+        }
     }
     return [list [excess $figures $bounds] [dict get $figures nf_db]]
 }

@@ -133,9 +133,12 @@ test entry-missing {targets with a budget but no coupling stop the budget} -body
     ::fan::check::budget [targets_case missing]
 } -returnCodes error -match glob -result {*lna_budget_missing.spec:0: missing parameter 'coupling'}
 
-test entry-absent-net {a budget on Z stops for a C path of one inversion, which has no Z} -body {
-    ::fan::lna::budget [::fan::lna::design [file join $::cases lna_sizes_one.spec]]
-} -returnCodes error -result {specs/lna.spec: the budget names Z, which this design does not have}
+test entry-absent-net {a C path of one inversion draws no Z, PGL or PGC2, so their budgets are left out} -body {
+    set budget [::fan::lna::budget [::fan::lna::design [file join $::cases lna_sizes_one.spec]]]
+    set wire [dict get $budget wire]
+    list [dict exists $wire Z] [dict exists $wire PGL] [dict exists $wire PGC2] [dict exists $wire PGC1] \
+        [dict exists $wire X]
+} -result {0 0 0 1 1}
 
 # ----------------------------------------------------------------------------
 #  Budgeted schematic
@@ -199,5 +202,53 @@ test budgeted-values {every budget, coupling and plate stands in the budgeted sc
 test budgeted-option {a budget option other than 0 or 1 stops} -body {
     run_tool netlist -budget 2 -netlist [scratch budget_option]/lna.spice
 } -result {1 {fanlnasizer netlist: -budget takes 0 or 1, not '2'}}
+
+# ----------------------------------------------------------------------------
+#  Cross-checks by simulation
+# ----------------------------------------------------------------------------
+
+proc corner_named {name} {
+    return [lindex [::fan::limits::select [::fan::limits::corners [::fan::limits::read signoff/lna.limits.toml]] $name] 0]
+}
+
+# The budgeted schematic against the plain schematic with the same
+# capacitors typed in by hand (tests/cases/budget_hand_caps.spice), sp
+# bench at tt.
+test budgeted-hand {the budgeted schematic's S11 at tt lies within 0.05 dB of the plain one with the capacitors by hand} -body {
+    set folder [scratch budget_hand]
+    set plain [text_of sch/lna.spice]
+    set hand [text_of [file join $::cases budget_hand_caps.spice]]
+    if {![regsub {\n\.ends lna\s*$} [string trimright $plain] "\n$hand\n.ends lna" joined]} {
+        error "no .ends lna in sch/lna.spice"
+    }
+    ::fan::write $folder/hand.spice $joined
+    set failures {error {no such vector}}
+    set corner [corner_named tt]
+    set by_hand [bench_figures sp $folder/hand.spice $corner [file join $folder hand] $failures]
+    set budgeted [bench_figures sp sch/lna_budgeted.spice $corner [file join $folder budgeted] $failures]
+    set plain_figures [bench_figures sp sch/lna.spice $corner [file join $folder plain] $failures]
+    list [near [dict get $budgeted s11_db] [dict get $by_hand s11_db] 0.05] \
+        [near [dict get $budgeted s11_low_db] [dict get $by_hand s11_low_db] 0.05] \
+        [expr {abs([dict get $plain_figures s11_db] - [dict get $budgeted s11_db]) > 1.0}]
+} -result {agree agree 1}
+
+# The solver with the bottom plates alone (every wire budget at zero)
+# against a simulation of the netlist with the same plate capacitors.
+test plate-solver {the solver's S11 with the plates alone lies within 0.3 dB of simulation at ss_hot} -body {
+    set tables [scratch budget_tables]
+    lassign [run_tool tables -jobs 2 -out $tables] status output
+    if {$status} {
+        error $output
+    }
+    set sizes [::fan::lna::design [file join $::cases lna_sizes_plate.spec]]
+    set checked [::fan::check::targets [dict get $sizes targets]]
+    set corner [corner_named ss_hot]
+    set predicted [::fan::solve::corner_figures $tables $corner $sizes [dict get $checked params] "" 0]
+    set folder [scratch budget_plate]
+    ::fan::write $folder/plate.spice [::fan::lna::netlist $sizes 1]
+    set simulated [bench_figures sp $folder/plate.spice $corner [file join $folder sp] {error {no such vector}}]
+    list [near [dict get $predicted s11_db] [dict get $simulated s11_db] 0.3] \
+        [regexp -all -line {^CW} [text_of $folder/plate.spice]] [regexp -all -line {^CP} [text_of $folder/plate.spice]]
+} -result {agree 0 9}
 
 cleanupTests

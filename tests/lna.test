@@ -121,6 +121,23 @@ test kit-devices {every device is a kit device and none carries m=} -body {
     set bad
 } -result {}
 
+# A MOS gate used as a capacitor leaks about 220 nA a picofarad at ff_hot,
+# which the power-down row cannot afford, so every bypass is cap_cmim.  A
+# dummy finger has its gate on its drain and source, so it is no capacitor.
+test no-mos-decoupling {no transistor has its drain on its source with its gate on another net} -body {
+    set bad {}
+    foreach device [devices [built]] {
+        lassign $device name model nodes params
+        if {$model in {sg13_lv_nmos sg13_lv_pmos}} {
+            lassign $nodes drain gate source
+            if {$drain eq $source && $gate ne $drain} {
+                lappend bad $name
+            }
+        }
+    }
+    set bad
+} -result {}
+
 test no-ideal {the netlist has no source, ideal resistor, capacitor or controlled source} -body {
     regexp -all -line -nocase {^[rcleghfbv]\S*\s} [text_of [built]]
 } -result 0

@@ -190,9 +190,26 @@ test bounds-limits {the bounds come from the limits less the margins of the targ
         lappend result $key [lindex [dict get $found $key] 0] [near [lindex [dict get $found $key] 1] $expected 1e-12]
     }
     lappend result peaking_db [near [lindex [dict get $found peaking_db] 1] \
+        [expr {[dict get $targets response budget_peaking_db] - [dict get $margins peaking_db]}] 1e-12]
+    lappend result plain_peaking_db [near [lindex [dict get $found plain_peaking_db] 1] \
         [expr {[dict get $targets response peaking_db] - [dict get $margins peaking_db]}] 1e-12]
+    lappend result plain_gain_low_max [expr {[dict get $found plain_gain_low_max] eq [dict get $found gain_low_max]}]
     set result
-} -result {s11_db max agree gain_db min agree idd_ma max agree s11_low_db max agree gain_low_min min agree gain_low_max max agree peaking_db agree}
+} -result {s11_db max agree gain_db min agree idd_ma max agree s11_low_db max agree gain_low_min min agree gain_low_max max agree peaking_db agree plain_peaking_db agree plain_gain_low_max 1}
+
+test bounds-plain {without a budget the peaking of the design targets holds and no plain bound is set} -body {
+    lassign [case_sizes] sizes targets corners limits
+    set found [::fan::solve::bounds $limits [dict remove $targets budget coupling]]
+    list [near [lindex [dict get $found peaking_db] 1] \
+        [expr {[dict get $targets response peaking_db] - [dict get $targets margins peaking_db]}] 1e-12] \
+        [dict exists $found plain_peaking_db] [dict exists $found plain_gain_low_max]
+} -result {agree 0 0}
+
+test bounds-no-budget-peaking {a budget without its peaking target stops the bounds} -body {
+    lassign [case_sizes] sizes targets corners limits
+    dict unset targets response budget_peaking_db
+    ::fan::solve::bounds $limits $targets
+} -returnCodes error -result {the design targets hold no 'response budget_peaking_db'}
 
 test bounds-low-margin {targets without the low step's margin stop the bounds} -body {
     lassign [case_sizes] sizes targets corners limits
@@ -333,7 +350,7 @@ test solve-predict {the prediction of a sizing at tt prints its figures and the 
     set handle [open [file join $out predicted.txt]]
     set text [read $handle]
     close $handle
-    list $status [regexp -line {^tt( +-?[0-9.]+){8}$} $text] \
+    list $status [regexp -line {^tt( +-?[0-9.]+){10}$} $text] \
         [llength [regexp -all -inline -line {^F - 1 at tt, [35] GHz: } $text]]
 } -result {0 1 2}
 

@@ -191,7 +191,14 @@ test lvs-input-match {the input array matches its KLayout netlist} -body {
 } -result {0 {lvs_klayout: lna_input: netlists match}}
 
 test lvs-input-half-width {a tile of A at half its width does not match} -body {
-    run_lvs build/gds/lna_input.gds [edited_netlist half {^(MMNA_1 .*) w=17\.5u} {\1 w=8.75u}]
+    set handle [open sch/lna_input_klayout.spice]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^MMNA_1 .* w=([0-9.]+)u} $text -> width]} {
+        error "no tile MNA_1 in sch/lna_input_klayout.spice"
+    }
+    run_lvs build/gds/lna_input.gds [edited_netlist half "^(MMNA_1 .*) w=[string map {. \\.} $width]u" \
+        "\\1 w=[format %g [expr {$width / 2.0}]]u"]
 } -match glob -result {1 {lvs_klayout: lna_input: netlists do not match*}}
 
 test lvs-input-no-isolbox {the netlist without the isolbox of a tile of A does not match} -body {
