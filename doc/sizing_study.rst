@@ -411,7 +411,9 @@ bound                               14.2        0.95        7.7       -10.7
 
 Only the smallest budget of the inner nets holds both the gain of the
 budgeted schematic and the peaking of the plain one, so it is the budget
-chosen. In earlier runs of the solver that held only the budgeted
+chosen. Its current sits 0.02 mA past the solver's margin (7.72 mA
+against 7.7 mA), 0.28 mA inside the row, and the run ended with its eight
+runs spent rather than with every bound held. In earlier runs of the solver that held only the budgeted
 schematic, with its peaking held to 3 dB, every bound of the budgeted
 schematic held with Y and Z at 20 fF, S at 25 fF and RFOUT at 15 fF (gain
 14.18 dB at ss_hot in simulation), but that design peaked by 1.93 dB on
