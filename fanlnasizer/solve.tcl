@@ -30,13 +30,10 @@ namespace eval ::fan::solve {
         s11_low_db max  gain_low_min min  gain_low_max max
         plain_peaking_db max  plain_gain_low_max max
     }
-    variable figure_keys {
-        s11_db gain_db nf_db idd_ma peaking_db s11_low_db gain_low_min gain_low_max
-        plain_peaking_db plain_gain_low_max
-    }
-
-    # figures of the solver's own runs, which simulate the budgeted schematic
-    variable run_keys {s11_db gain_db nf_db idd_ma peaking_db s11_low_db gain_low_min gain_low_max}
+    # figures of the solver's own runs, which simulate the budgeted
+    # schematic, and those of the plain schematic beside them
+    variable run_keys    {s11_db gain_db nf_db idd_ma peaking_db s11_low_db gain_low_min gain_low_max}
+    variable figure_keys [concat $run_keys plain_peaking_db plain_gain_low_max]
     variable passes      40                 ;# rounds of the coordinate search
 
     # Stages in signal order as {name input output}; L is the diode load.

@@ -337,8 +337,9 @@ proc ::fan::solve::peaking {network stamped band_max} {
 # ----------------------------------------------------------------------------
 
 # Worst S11 and NF and least gain over the band, supply current, and the
-# model behind them.
-proc ::fan::solve::corner_figures {folder corner sizes targets {frequencies ""} {wide 1}} {
+# model behind them; with noise 0 the noise is not computed and NF is left
+# out.
+proc ::fan::solve::corner_figures {folder corner sizes targets {frequencies ""} {wide 1} {noise 1}} {
     if {$frequencies eq ""} {
         set frequencies $::fan::solve::frequencies
     }
@@ -350,11 +351,19 @@ proc ::fan::solve::corner_figures {folder corner sizes targets {frequencies ""} 
     set stamped [stamp $network]
     set points [dict create]
     foreach frequency $frequencies {
-        dict set points $frequency [point $network $stamped $frequency]
+        if {$noise} {
+            dict set points $frequency [point $network $stamped $frequency]
+        } else {
+            dict set points $frequency [response $network $stamped $frequency]
+        }
     }
     set result [dict create idd_ma [expr {[dict get $point idd] * 1e3}] \
         pb_v [dict get $point pb] node_v [dict get $point node] unit_ua [expr {[dict get $point unit_a] * 1e6}]]
-    foreach {key sense} {s11_db max gain_db min nf_db max} {
+    set keys {s11_db max gain_db min}
+    if {$noise} {
+        lappend keys nf_db max
+    }
+    foreach {key sense} $keys {
         set pairs {}
         dict for {frequency figures} $points {
             lappend pairs [list $frequency [dict get $figures $key]]

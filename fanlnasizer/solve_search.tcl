@@ -107,7 +107,7 @@ proc ::fan::solve::evaluate {folder corners sizes targets offsets {wide 1}} {
 
         # the plain schematic beside the budgeted one
         if {[dict exists $targets budget]} {
-            set plain [corner_figures $folder $corner $sizes [dict remove $targets budget coupling] "" $wide]
+            set plain [corner_figures $folder $corner $sizes [dict remove $targets budget coupling] "" $wide 0]
             foreach key {peaking_db gain_low_max points network stamped} {
                 if {[dict exists $plain $key]} {
                     dict set figures plain_$key [dict get $plain $key]

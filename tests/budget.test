@@ -60,6 +60,16 @@ test layer-twice {a value given twice in the typical style stops} -body {
     ::fan::kit::layer_cap metal5 $path
 } -returnCodes error -match glob -result {*: defaultareacap of metal5 given twice in the typical style}
 
+test surround-missing {a missing PCell technology file stops} -body {
+    ::fan::kit::mim_surround [file join $::cases no_such.json]
+} -returnCodes error -match glob -result {cannot read the kit's PCell technology at *no_such.json}
+
+test surround-garbled {a PCell technology file without Mim_c stops} -body {
+    set path [file join [scratch budget_surround] tech.json]
+    ::fan::write $path {{"techParams": {"Mim_a": 1.14, "Mim_c": "wide"}}}
+    ::fan::kit::mim_surround $path
+} -returnCodes error -match glob -result {*tech.json: no Metal5 surround of the MIM (Mim_c)}
+
 # 10 pF in four squares of 2.5 pF: 40.83 um of MIM, 42.03 um of Metal5 with
 # the 0.6 um surround, 7.136 aF/um2 and 27.527 aF/um by hand.
 test plate-hand {the plate of 10 pF in four pieces against the hand figure of 68.9 fF} -body {

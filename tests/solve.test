@@ -237,6 +237,36 @@ test excess-past-each {figures just past each bound add up their excess} -body {
     set result
 } -result {s11_db 0.01 gain_db 0.01 idd_ma 0.01 peaking_db 0.01}
 
+# Every bound of a budgeted sizing, each figure placed 0.01 past it in
+# turn with the others on their bounds.
+test excess-past-every {each bound of the budgeted and the plain schematic counts 0.01 past it} -body {
+    lassign [case_sizes] sizes targets corners limits
+    set bounds [::fan::solve::bounds $limits $targets]
+    set on [dict map {key bound} $bounds {lindex $bound 1}]
+    set result {}
+    dict for {key bound} $bounds {
+        lassign $bound sense limit
+        set figures [dict replace $on $key [expr {$sense eq "max" ? $limit + 0.01 : $limit - 0.01}]]
+        lappend result $key [format %.2f [::fan::solve::excess $figures $bounds]]
+    }
+    list [format %.2f [::fan::solve::excess $on $bounds]] [lsort -unique [lmap {key value} $result {set value}]] \
+        [llength $result]
+} -result {0.00 0.01 18}
+
+proc two_rows {key first second} {
+    return [dict create a [dict create $key $first] b [dict create $key $second]]
+}
+
+test worst-plain-peaking {the greatest plain peaking is the worst in both orders} -body {
+    list [dict get [::fan::solve::worst_rows [two_rows plain_peaking_db 0.9 1.1]] plain_peaking_db] \
+        [dict get [::fan::solve::worst_rows [two_rows plain_peaking_db 1.1 0.9]] plain_peaking_db]
+} -result {{b 1.1} {a 1.1}}
+
+test worst-low-min {the least low-step gain is the worst of its lower end in both orders} -body {
+    list [dict get [::fan::solve::worst_rows [two_rows gain_low_min 4.6 4.2]] gain_low_min] \
+        [dict get [::fan::solve::worst_rows [two_rows gain_low_min 4.2 4.6]] gain_low_min]
+} -result {{b 4.2} {a 4.2}}
+
 test excess-missing {a figure that is not there stops} -body {
     ::fan::solve::excess {s11_db -11.5 gain_db 14 idd_ma 8} $::bounds
 } -returnCodes error -result {no figure 'peaking_db' to judge}
@@ -435,6 +465,43 @@ test refine-over {a refinement of nine runs stops before any run} -body {
         [::fan::solve::bounds $limits $targets] 9 2 $out "a test"} message
     list $message [llength [glob -nocomplain -type d -directory $out run_*]]
 } -result {{the refinement takes 0 to 8 ngspice runs, not '9'} 0}
+
+# A finished run of the solver copied, with its low-step sweep left out or
+# cut short, for the reader.
+proc run_copy {name edit} {
+    set folder [scratch solve_run_$name]
+    foreach file {deck.log band.dat noise.dat band_low.dat} {
+        ::fan::write [file join $folder $file] [string trimright [::fan::read_file [file join [run_case] $file]]]
+    }
+    apply [list folder $edit] $folder
+    return $folder
+}
+
+proc run_case {} {
+    if {![info exists ::run_case]} {
+        lassign [case_sizes] sizes targets corners
+        set out [scratch solve_run_case]
+        ::fan::solve::simulate $sizes $targets [list [corner_named $corners tt]] $out 0 1
+        set ::run_case [lindex [glob -type d -directory $out run_*] 0]
+    }
+    return $::run_case
+}
+
+test run-low-step {a finished run gives S11 and both ends of the low step} -body {
+    set figures [::fan::solve::run_figures [run_copy whole {}]]
+    expr {[dict get $figures s11_low_db] < 0 && [dict get $figures gain_low_min] <= [dict get $figures gain_low_max]}
+} -result 1
+
+test run-no-low-step {a run without its low-step sweep stops} -body {
+    ::fan::solve::run_figures [run_copy missing {file delete [file join $folder band_low.dat]}]
+} -returnCodes error -match glob -result {*band_low.dat*}
+
+test run-short-low-step {a low-step sweep of another length than the band stops} -body {
+    ::fan::solve::run_figures [run_copy short {
+        set path [file join $folder band_low.dat]
+        ::fan::write $path [join [lrange [split [::fan::read_file $path] "\n"] 0 end-3] "\n"]
+    }]
+} -returnCodes error -match glob -result {*: the sweeps of the two gain steps differ in length}
 
 # ----------------------------------------------------------------------------
 #  Prediction against simulation
