@@ -16,13 +16,13 @@ CELLS        := sfbb_inv
 NETLISTS     := $(foreach cell,$(CELLS),sch/$(cell).spice sch/$(cell)_klayout.spice)
 STAGES       := input cpath c2 output bias
 STAGE_CELLS  := $(STAGES:%=sch/lna_%.spice)
-STAGE_VIEWS  := $(STAGES:%=build/layout/lna_%.place) $(STAGES:%=sch/lna_%_klayout.spice)
-PLACEMENTS   := $(CELLS:%=build/layout/%.place) $(STAGES:%=build/layout/lna_%.place)
-LAYOUTS      := $(CELLS:%=build/gds/%.gds) $(STAGES:%=build/gds/lna_%.gds)
+STAGE_VIEWS  := $(STAGES:%=build/layout/lna_%.place) $(STAGES:%=sch/lna_%_klayout.spice) build/layout/lna.place
+PLACEMENTS   := $(CELLS:%=build/layout/%.place) $(STAGES:%=build/layout/lna_%.place) build/layout/lna.place
+LAYOUTS      := $(CELLS:%=build/gds/%.gds) $(STAGES:%=build/gds/lna_%.gds) build/gds/lna.gds
 
 .PHONY: all setup netlists layouts sim-tt tables divider check solve lvs-klayout crossings signoff test clean \
         nf-reference check-nf-rise study mc400 step check-rings layout-images budgeted parasitics \
-        parasitics-cells
+        parasitics-cells check-wide
 
 # ----------------------------------------------------------------------------
 #  Main job: build every cell and simulate it at tt
@@ -73,6 +73,9 @@ build/gds/%.gds: build/layout/%.place layout/place.py
 	@folder=$$(mktemp -d) && echo "klayout -zz -r layout/place.py -rd place=$< -rd gds=$@" && \
 	    TMPDIR=$$folder klayout -zz -r layout/place.py -rd place=$< -rd gds=$@; \
 	    status=$$?; rm -rf $$folder; exit $$status
+
+# lna holds the stage cells flat
+build/gds/lna.gds: $(STAGES:%=build/gds/lna_%.gds)
 
 # signoff sim also exits non-zero on a missed row, which the LNA still has,
 # so the figures are printed and judged by 'make test'.
@@ -163,6 +166,11 @@ layout-images: build/gds/lna_input.gds layout/image.py
 # stopping at the first failing cell
 check-rings: layouts
 	$(PYTHON_EXE) layout/check_layout.py signoff/lna.toml
+
+# wide-line spacing (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) of every library cell
+# with a layout, with the LU.b line beside it
+check-wide: layouts
+	$(PYTHON_EXE) layout/check_layout.py signoff/lna.toml --checks wide,lub
 
 signoff: netlists layouts
 	signoff run signoff/lna.toml

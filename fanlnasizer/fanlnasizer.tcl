@@ -18,12 +18,12 @@ namespace eval ::fan {
         step    "step ?-netlist FILE? ?-sizes FILE? ?-corners LIST? ?-out DIR?   loop gain of D, switch resistance and the gain step"
         mismatch "mismatch ?-samples N? ?-sizes FILE? ?-netlist FILE? ?-bench FILE? ?-out DIR? ?-doc FILE?   spread of 400 samples, sensitivity, doc/mismatch.rst"
         nfrise  "nfrise ?-netlist FILE? ?-reference FILE? ?-record 0|1?  NF at tt against the unfaulted design"
-        place   "place ?-cells LIST? ?-sch DIR? ?-out DIR?            placement and KLayout netlist of the stage cells"
+        place   "place ?-cells LIST? ?-sch DIR? ?-out DIR? ?-gds DIR?  placement of the stage cells and of lna"
         parasitics "parasitics ?-netlists LIST? ?-sizes FILE? ?-partial 0|1? ?-out FILE?   extracted capacitance of every net against the layout budget"
     }
 }
 
-foreach part {spec kit limits jobs cell netlist place stages tables divider check report lna lna_bias benches corners solve solve_linear solve_bias solve_model solve_search solve_refine probe nfrise step mismatch parasitics} {
+foreach part {spec kit limits jobs cell netlist place stages assemble tables divider check report lna lna_bias benches corners solve solve_linear solve_bias solve_model solve_search solve_refine probe nfrise step mismatch parasitics} {
     source [file join $::fan::home $part.tcl]
 }
 

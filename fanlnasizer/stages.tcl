@@ -23,6 +23,13 @@ namespace eval ::fan::stages {
     # NF most (the sensitivity table of the mismatch report) sits in the
     # middle, where both of its tiles have the same neighbours.
     variable centre MNA
+
+    # The gates of the input array share one bus left of the ladder, so
+    # that the array's gate net never runs on a trunk beside the others.
+    variable bus          X
+    variable bus_gap      1.20     ;# guard ring Activ to the bus
+    variable bus_width    0.40
+    variable block_gap    4.00     ;# bus to its capacitor block
 }
 
 # ----------------------------------------------------------------------------
@@ -219,8 +226,9 @@ proc ::fan::stages::count {n} {
 }
 
 # Draws a transistor slot with its enclosure's inner corner at (x, y) and
-# returns its terminals as {net x y} on Metal2.
-proc ::fan::stages::draw_slot {slot size x y} {
+# returns its terminals as {net x y} on Metal2.  A gate on the left side
+# leaves its strap at the left end, towards the gate bus.
+proc ::fan::stages::draw_slot {slot size x y {gate_side right}} {
     variable tile_x
     variable tile_y
     variable ring_ext
@@ -307,7 +315,11 @@ proc ::fan::stages::draw_slot {slot size x y} {
     ::fan::place::via Metal1 Metal2 $sx [expr {$ty - 0.50}]
     lappend terminals [list $source $sx [expr {$ty - 0.50}]]
     lappend terminals [list $drain [dict get $bar x2] [dict get $bar y]]
-    set gx [expr {[dict get $strap x2] - 0.10}]
+    if {$gate_side eq "left"} {
+        set gx [expr {[dict get $strap x1] + 0.10}]
+    } else {
+        set gx [expr {[dict get $strap x2] - 0.10}]
+    }
     ::fan::place::via Metal1 Metal2 $gx [dict get $strap y]
     lappend terminals [list $gate $gx [dict get $strap y]]
 
@@ -455,8 +467,11 @@ proc ::fan::stages::draw_bank {devices ports x y} {
 
 # Placement records and KLayout netlist of one stage cell: the rppd bank at
 # the bottom, above it the transistor slots in a ladder of guard rings, the
-# Metal3 trunks to the right and the cap_cmim column beyond them.  Returns
-# a dict of place, klayout, area and the device counts.
+# Metal3 trunks to the right and the cap_cmim column beyond them.  In the
+# cell that holds the input array, the array's gate net runs on a bus left
+# of the ladder instead of a trunk, with its capacitors in a block beyond
+# it.  Returns a dict of place, klayout, area, the device counts, the
+# outline and the ports as {net layer x y}.
 proc ::fan::stages::cell {path} {
     variable ring_gap
     variable ring_width
@@ -465,6 +480,10 @@ proc ::fan::stages::cell {path} {
     variable supply_width
     variable supplies
     variable cap_gap
+    variable bus
+    variable bus_gap
+    variable bus_width
+    variable block_gap
     lassign [read_cell $path] name ports devices
     set ::fan::place::records {}
     set terminals {}
@@ -473,7 +492,7 @@ proc ::fan::stages::cell {path} {
     lassign [draw_bank $devices $ports 0.0 0.0] bank_terminals bank_right bank_top bank_bottom
     lappend terminals {*}$bank_terminals
 
-    # transistor slots in the ladder
+    # transistor slots in the ladder, the array's gates on the bus side
     set slots [slots $devices]
     set sizes [lmap slot $slots {slot_size $slot}]
     set gx1 [expr {-$ring_gap - $ring_width}]
@@ -486,7 +505,8 @@ proc ::fan::stages::cell {path} {
         set outer [expr {$rung + $ring_width + $ring_gap}]
         set x $ext
         set y [expr {$outer + $ext}]
-        lappend terminals {*}[draw_slot $slot $size $x $y]
+        set side [expr {[lindex [dict get $slot device nodes] 1] eq $bus ? "left" : "right"}]
+        lappend terminals {*}[draw_slot $slot $size $x $y $side]
         if {[dict get $size kind] eq "isolbox"} {
             lappend isolboxes [list [dict get $slot device] [expr {[dict get $size inner_w] + 2.0 * $ext}] \
                 [expr {[dict get $size inner_h] + 2.0 * $ext}]]
@@ -506,14 +526,42 @@ proc ::fan::stages::cell {path} {
         set column_top $bank_top
     }
 
-    # trunks: the ports in their order, then the rest
-    set nets [lsort -unique [concat [lmap terminal $terminals {lindex $terminal 0}] \
-        [concat {*}[lmap device $devices {
-            expr {[dict get $device model] eq "cap_cmim" ? [dict get $device nodes] : [continue]}
-        }]]]]
+    # capacitors on the bus, those whose lower plate is on no other
+    # device of the cell first, so that they fill the block from its left
+    set bus_caps {}
+    set cap_devices {}
+    foreach device $devices {
+        if {[dict get $device model] ne "cap_cmim"} {
+            continue
+        }
+        if {[lindex [dict get $device nodes] 0] eq $bus} {
+            lappend bus_caps $device
+        } else {
+            lappend cap_devices $device
+        }
+    }
+    set on_terminals [lsort -unique [lmap terminal $terminals {lindex $terminal 0}]]
+    set outer_caps [lmap device $bus_caps {
+        expr {[lindex [dict get $device nodes] 1] in $on_terminals ? [continue] : $device}
+    }]
+    set inner_caps [lmap device $bus_caps {
+        expr {[lindex [dict get $device nodes] 1] in $on_terminals ? $device : [continue]}
+    }]
+    set outer_nets [lsort -unique [lmap device $outer_caps {lindex [dict get $device nodes] 1}]]
+    if {[llength $outer_nets] > 1} {
+        error "$path: the bus capacitors have more than one outer plate net ([join $outer_nets {, }])"
+    }
+
+    # trunks: the ports in their order, then the rest; the bus and the
+    # outer plate net have none
+    set nets [lsort -unique [concat $on_terminals \
+        [concat {*}[lmap device [concat $cap_devices $inner_caps] {dict get $device nodes}]]]]
+    set nets [lmap net $nets {expr {$net eq $bus || $net in $outer_nets ? [continue] : $net}}]
     set ordered [lmap port $ports {expr {$port in $nets ? $port : [continue]}}]
     lappend ordered {*}[lmap net $nets {expr {$net in $ports ? [continue] : $net}}]
-    set missing [lmap port $ports {expr {$port in $nets ? [continue] : $port}}]
+    set missing [lmap port $ports {
+        expr {$port in $nets || $port in $outer_nets || $port eq $bus ? [continue] : $port}
+    }]
     if {[llength $missing]} {
         error "$path: ports [join $missing {, }] reach no device"
     }
@@ -524,16 +572,58 @@ proc ::fan::stages::cell {path} {
         set x [expr {$x + $trunk_pitch}]
     }
     set trunk_end $x
+    set spans [dict create]
+
+    # the gate bus left of the ladder, each of its terminals on a Metal2
+    # stub across the guard ring
+    set left [expr {min($gx1, -0.2)}]
+    set bottom [expr {min($bank_bottom, [lindex $rungs 0]) - 0.6}]
+    set block_top $bottom
+    set bus_x [expr {$gx1 - $bus_gap}]
+    set bus_ys {}
+    foreach terminal [lsearch -all -inline -index 0 $terminals $bus] {
+        lassign $terminal net tx ty
+        ::fan::place::stub $bus_x $tx $ty
+        ::fan::place::via Metal2 Metal3 $bus_x $ty
+        lappend bus_ys $ty
+    }
+    set terminals [lsearch -all -inline -index 0 -not $terminals $bus]
+    set outer_pin {}
+    set bus_pin {}
+    if {[llength $bus_caps]} {
+        if {[llength $bus_ys] == 0} {
+            error "$path: capacitors on $bus, but no device of the cell reaches it"
+        }
+        lassign [draw_block [concat $outer_caps $inner_caps] [llength $outer_caps] $bus_x \
+            [expr {([tcl::mathfunc::min {*}$bus_ys] + [tcl::mathfunc::max {*}$bus_ys]) / 2.0}] \
+            $trunk] strap_ys block_left block_bottom block_top outer_pin lead_ys
+        lappend bus_ys {*}$strap_ys
+        dict for {net ys} $lead_ys {
+            dict lappend spans $net {*}$ys
+        }
+        set left [expr {min($left, $block_left)}]
+        set bottom [expr {min($bottom, $block_bottom)}]
+    }
+    if {[llength $bus_ys]} {
+        set bus_low [expr {[tcl::mathfunc::min {*}$bus_ys] - 0.6}]
+        set bus_high [expr {[tcl::mathfunc::max {*}$bus_ys] + 0.6}]
+        set half [expr {$bus_width / 2.0}]
+        ::fan::place::box Metal3.drawing [expr {$bus_x - $half}] $bus_low [expr {$bus_x + $half}] $bus_high
+        if {$bus in $ports} {
+            ::fan::place::port Metal3 $bus_x [expr {$bus_high - 0.3}] $bus
+            lappend bus_pin [list $bus Metal3 $bus_x $bus_high $bus_width]
+        } else {
+            ::fan::place::label Metal3.text $bus_x [expr {$bus_high - 0.3}] $bus
+        }
+    } elseif {$bus in $ports} {
+        error "$path: port $bus reaches no device"
+    }
 
     # cap_cmim column, plates led to the trunks
     set cap_x [expr {$trunk_end + 2.0}]
     set cap_y $bank_bottom
     set cap_right $cap_x
-    set spans [dict create]
-    foreach device $devices {
-        if {[dict get $device model] ne "cap_cmim"} {
-            continue
-        }
+    foreach device $cap_devices {
         lassign [dict get $device nodes] top_net bottom_net
         set w [dict get $device w]
         set l [dict get $device l]
@@ -552,7 +642,7 @@ proc ::fan::stages::cell {path} {
         set cap_right [expr {max($cap_right, $cap_x + $w + 0.6)}]
         set cap_y [expr {$cap_y + $l + $cap_gap}]
     }
-    set top [expr {max($column_top, $cap_y) + 1.0}]
+    set top [expr {max($column_top, $cap_y, $block_top) + 1.0}]
 
     # stubs on Metal2 to the trunks
     foreach terminal $terminals {
@@ -563,7 +653,9 @@ proc ::fan::stages::cell {path} {
         dict lappend spans $net $ty
     }
 
-    # trunks, the ports run up to the top edge and labelled there
+    # trunks: ports run up to the top edge and are pins there, every other
+    # net is labelled at its trunk's top
+    set pins {}
     foreach net $ordered {
         set x [dict get $trunk $net]
         set half [expr {($net in $supplies ? $supply_width : $trunk_width) / 2.0}]
@@ -576,12 +668,20 @@ proc ::fan::stages::cell {path} {
         ::fan::place::box Metal3.drawing [expr {$x - $half}] $low [expr {$x + $half}] $high
         if {$net in $ports} {
             ::fan::place::port Metal3 $x [expr {$top - 0.3}] $net
+            lappend pins [list $net Metal3 $x $top [expr {2.0 * $half}]]
+        } else {
+            ::fan::place::label Metal3.text $x [expr {$high - 0.3}] $net
         }
     }
+    if {[llength $outer_pin]} {
+        lassign $outer_pin net px py
+        ::fan::place::port Metal5 $px $py $net
+        lappend pins [list $net Metal5 $px $py 1.0]
+    }
+    lappend pins {*}$bus_pin
 
-    set left [expr {min($gx1, -0.2)}]
-    set bottom [expr {min($bank_bottom, [lindex $rungs 0]) - 0.6}]
-    set area [expr {($cap_right - $left) * ($top - $bottom)}]
+    set right $cap_right
+    set area [expr {($right - $left) * ($top - $bottom)}]
     set header [list "# Generated by 'fanlnasizer place' from $path; do not edit." \
         "# pcell NAME CELL X Y ROTATION PARAM=VALUE..., box LAYER X1 Y1 X2 Y2," \
         "# via FROM TO X Y COLUMNSxROWS, label LAYER X Y TEXT" \
@@ -589,7 +689,122 @@ proc ::fan::stages::cell {path} {
     set place [join [concat $header [lmap record $::fan::place::records {join $record " "}]] "\n"]
     return [dict create name $name place $place klayout [klayout_netlist $path $name $ports $devices $isolboxes] \
         area $area slots [llength $slots] devices [llength $devices] isolboxes [llength $isolboxes] \
-        width [expr {$cap_right - $left}] height [expr {$top - $bottom}]]
+        width [expr {$right - $left}] height [expr {$top - $bottom}] \
+        outline [list $left $bottom $right $top] pins $pins]
+}
+
+# The capacitors of the gate bus in a block left of it, centred on height
+# centre, filled column by column from the left: count outer ones, whose
+# lower plates are joined on Metal5 and led to the block's left edge, then
+# the inner ones, whose lower plates run on Metal5 to their trunks and so
+# must stand in the rightmost column.  Each row's top plates are joined on
+# TopMetal1 and strapped to the bus.  Returns the strap heights, the
+# block's left, bottom and top, the outer pin {net x y} and the lead
+# heights of each trunk net.
+proc ::fan::stages::draw_block {caps count bus_x centre trunk} {
+    variable cap_gap
+    variable block_gap
+    set rows [expr {[llength $caps] > 1 ? 2 : 1}]
+    set columns [expr {([llength $caps] + $rows - 1) / $rows}]
+
+    # column widths and row heights
+    set widths [lrepeat $columns 0.0]
+    set heights [lrepeat $rows 0.0]
+    set index 0
+    foreach device $caps {
+        set column [expr {$index / $rows}]
+        set row [expr {$index % $rows}]
+        lset widths $column [expr {max([lindex $widths $column], [dict get $device w])}]
+        lset heights $row [expr {max([lindex $heights $row], [dict get $device l])}]
+        incr index
+    }
+    set shortest [lrepeat $rows 1e9]
+    set index 0
+    foreach device $caps {
+        set row [expr {$index % $rows}]
+        lset shortest $row [expr {min([lindex $shortest $row], [dict get $device l])}]
+        incr index
+    }
+    set total_h [expr {[::tcl::mathop::+ {*}$heights] + ($rows - 1) * $cap_gap}]
+    set total_w [expr {[::tcl::mathop::+ {*}$widths] + ($columns - 1) * $cap_gap}]
+    set block_right [expr {$bus_x - $block_gap}]
+    set block_left [expr {$block_right - $total_w}]
+    set block_bottom [expr {$centre - $total_h / 2.0}]
+
+    # origins
+    set xs {}
+    set x $block_left
+    foreach width $widths {
+        lappend xs $x
+        set x [expr {$x + $width + $cap_gap}]
+    }
+    set ys {}
+    set y $block_bottom
+    foreach height $heights {
+        lappend ys $y
+        set y [expr {$y + $height + $cap_gap}]
+    }
+
+    # capacitors, inner lower plates led right to their trunks
+    set leads [dict create]
+    set index 0
+    set outer_net ""
+    foreach device $caps {
+        set column [expr {$index / $rows}]
+        set row [expr {$index % $rows}]
+        set cx [lindex $xs $column]
+        set cy [lindex $ys $row]
+        set w [dict get $device w]
+        set l [dict get $device l]
+        ::fan::place::pcell [dict get $device name] cmim $cx $cy 0 \
+            [dict create w [format %gu $w] l [format %gu $l]]
+        set bottom_net [lindex [dict get $device nodes] 1]
+        if {$index >= $count} {
+            if {$column != $columns - 1} {
+                error "[dict get $device name]: a capacitor led to a trunk stands left of another"
+            }
+            set tx [dict get $trunk $bottom_net]
+            set by [expr {$cy + $l * 0.3}]
+            ::fan::place::box Metal5.drawing [expr {$cx + $w}] [expr {$by - 0.5}] [expr {$tx + 0.5}] [expr {$by + 0.5}]
+            ::fan::place::via Metal3 Metal5 $tx $by 2 2
+            dict lappend leads $bottom_net $by
+        } else {
+            set outer_net $bottom_net
+        }
+        incr index
+    }
+
+    # outer lower plates: a bar between neighbours in a row and a spine
+    # down the block's left edge
+    set index 0
+    foreach device [lrange $caps 0 [expr {$count - 1}]] {
+        set column [expr {$index / $rows}]
+        set row [expr {$index % $rows}]
+        set next [expr {$index + $rows}]
+        if {$next < $count} {
+            set by [expr {[lindex $ys $row] + [lindex $shortest $row] * 0.3}]
+            ::fan::place::box Metal5.drawing [expr {[lindex $xs $column] + [dict get $device w]}] [expr {$by - 0.5}] \
+                [lindex $xs $column+1] [expr {$by + 0.5}]
+        }
+        incr index
+    }
+    set pin {}
+    if {$count > 0} {
+        set spine_top [expr {[lindex $ys [expr {min($count, $rows) - 1}]] + [lindex $heights [expr {min($count, $rows) - 1}]]}]
+        ::fan::place::box Metal5.drawing [expr {$block_left - 0.6}] $block_bottom [expr {$block_left + 0.4}] $spine_top
+        set pin [list $outer_net [expr {$block_left - 0.1}] [expr {($block_bottom + $spine_top) / 2.0}]]
+    }
+
+    # top plates: a strap through each row to the bus
+    set straps {}
+    foreach y $ys short $shortest {
+        set sy [expr {$y + $short * 0.7}]
+        ::fan::place::box TopMetal1.drawing [expr {$block_left + 1.0}] [expr {$sy - 1.0}] [expr {$bus_x + 0.9}] [expr {$sy + 1.0}]
+        ::fan::place::via Metal3 TopMetal1 $bus_x $sy 2 2
+        lappend straps $sy
+    }
+    return [list $straps [expr {$block_left - 0.6}] [expr {$block_bottom - 0.6}] \
+        [expr {$block_bottom + $total_h + 0.6}] $pin $leads]
 }
 
 # The netlist of a stage cell for the kit's KLayout LVS: the devices under
@@ -624,24 +839,34 @@ proc ::fan::stages::klayout_netlist {path name ports devices isolboxes} {
 
 proc ::fan::place::run {args} {
     variable ::fan::stages::cells
-    set options [::fan::options $args {-cells "" -sch sch -out build/layout} \
-        "place ?-cells LIST? ?-sch DIR? ?-out DIR?"]
+    set options [::fan::options $args {-cells "" -sch sch -out build/layout -gds build/gds} \
+        "place ?-cells LIST? ?-sch DIR? ?-out DIR? ?-gds DIR?"]
     set chosen [dict get $options cells]
     if {$chosen eq ""} {
         set chosen $cells
     }
+    set results [dict create]
     foreach cell $chosen {
         if {$cell ni $cells} {
             error "no stage cell '$cell' (cells: [join $cells {, }])"
         }
         set path [file join [dict get $options sch] lna_$cell.spice]
         set result [::fan::stages::cell $path]
+        dict set results $cell $result
         set place [file join [dict get $options out] lna_$cell.place]
         set klayout [file join [dict get $options sch] lna_${cell}_klayout.spice]
         ::fan::write $place [dict get $result place]
         ::fan::write $klayout [dict get $result klayout]
         puts [format "fanlnasizer place: lna_%-7s %3d devices, %2d transistor slots, %2d isolboxes, %.1f x %.1f um, %.0f um2" \
             $cell [dict get $result devices] [dict get $result slots] [dict get $result isolboxes] \
+            [dict get $result width] [dict get $result height] [dict get $result area]]
+    }
+
+    # the whole LNA, once every stage cell is placed
+    if {[llength $chosen] == [llength $cells]} {
+        set result [::fan::assemble::lna $results [dict get $options gds]]
+        ::fan::write [file join [dict get $options out] lna.place] [dict get $result place]
+        puts [format "fanlnasizer place: lna          %.1f x %.1f um, %.0f um2" \
             [dict get $result width] [dict get $result height] [dict get $result area]]
     }
 }

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 # ============================================================================
-#  check_layout.py      guard ring, isolbox tie and LU.b checks
+#  check_layout.py      guard ring, isolbox tie, LU.b and wide-line checks
 # ============================================================================
 #
-# check_layout.py CONFIG.toml
-# check_layout.py --gds FILE --cell NAME ?--checks rings,isolbox,lub?
+# check_layout.py CONFIG.toml ?--checks rings,isolbox,lub,wide?
+# check_layout.py --gds FILE --cell NAME ?--checks rings,isolbox,lub,wide?
 
 import argparse
 import math
@@ -24,14 +24,17 @@ try:
 except ImportError:
     db = None
 
-CHECKS = ("rings", "isolbox", "lub")
+# The wide-line check runs only when named, so the default run (make
+# check-rings and the fault builds) keeps its rings, isolbox and LU.b output.
+DEFAULT_CHECKS = ("rings", "isolbox", "lub")
+CHECKS         = DEFAULT_CHECKS + ("wide",)
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIAS   = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 
 LAYERS = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "nSD.block",
           "NWell.drawing", "nBuLay.drawing", "PWell.block", "DigiSub.drawing",
-          "SalBlock.drawing", "PolyRes.drawing", "RES.drawing") \
+          "SalBlock.drawing", "PolyRes.drawing", "RES.drawing", "IND.drawing") \
     + tuple("%s.%s" % (metal, kind) for metal in METALS
             for kind in ("drawing", "filler", "slit", "res", "text")) \
     + tuple("%s.drawing" % via for via in VIAS)
@@ -39,6 +42,27 @@ LAYERS = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "nS
 CIRCLE_POINTS = 512         # chords 0.4 nm inside the circle at 20 um
 RING_SEARCH   = 5.0         # um around a guarded object for an open ring
 GAP_CLOSINGS  = (3, 10, 25, 50, 125, 250, 500, 1000, 2500)    # dbu
+
+# Wide-line spacing of the kit's layout rules (5.16, 5.17 and 5.25) and of
+# its values in sg13g2_tech_default.json: a space below the limit beside the
+# part of a line wider than the width, over a parallel run longer than the
+# run, all in um. TM2.bR is the kit's recommended rule and is not checked
+# within IND.
+WIDE_RULES = (
+    # layer        rule      space   width    run
+    ("Metal1",    "M1.e",     0.22,   0.30,   1.0),
+    ("Metal1",    "M1.f",     0.60,  10.00,  10.0),
+    ("Metal2",    "M2.e",     0.24,   0.39,   1.0),
+    ("Metal2",    "M2.f",     0.60,  10.00,  10.0),
+    ("Metal3",    "M3.e",     0.24,   0.39,   1.0),
+    ("Metal3",    "M3.f",     0.60,  10.00,  10.0),
+    ("Metal4",    "M4.e",     0.24,   0.39,   1.0),
+    ("Metal4",    "M4.f",     0.60,  10.00,  10.0),
+    ("Metal5",    "M5.e",     0.24,   0.39,   1.0),
+    ("Metal5",    "M5.f",     0.60,  10.00,  10.0),
+    ("TopMetal2", "TM2.bR",   5.00,   5.00,  50.0),
+)
+WIDE_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2")
 
 
 class CheckError(Exception):
@@ -127,6 +151,10 @@ class Cell:
 
     def raw(self, key):
         return self.l2n.make_polygon_layer(self.index[key], key)
+
+    def flat(self, key):
+        """One layer of the flattened top cell as a plain merged region."""
+        return db.Region(self.top.begin_shapes_rec(self.index[key])).merged()
 
     def derive(self):
         l2n = self.l2n
@@ -467,6 +495,98 @@ def check_lub(cell, limit_um):
 
 
 # ----------------------------------------------------------------------------
+#  Check 4: wide-line spacing
+# ----------------------------------------------------------------------------
+
+def wide_part(metal, width, dbu):
+    """The part of the metal wider than width (um): an opening by half of it."""
+    half = int(round(width / 2.0 / dbu))
+    return metal.sized(-half).sized(half)
+
+
+def run_beside(edge, other, rims):
+    """Parallel run (dbu) of the parts of other that lie on a wide part's
+    outline, projected onto edge."""
+    direction = edge.d()
+    length = edge.length()
+    if length == 0:
+        return 0
+    longest = 0
+    for piece in (db.Edges([other]) & rims).each():
+        ends = [((end.x - edge.p1.x) * direction.x + (end.y - edge.p1.y) * direction.y) / length
+                for end in (piece.p1, piece.p2)]
+        longest = max(longest, min(max(ends), length) - max(min(ends), 0))
+    return longest
+
+
+def shape_at(metal, edge):
+    """The metal shape whose outline holds the edge."""
+    for polygon in metal.interacting(db.Edges([edge])).each():
+        return polygon
+    raise CheckError("no metal shape holds the measured edge %s" % edge)
+
+
+def check_wide(cell):
+    dbu = cell.dbu
+    failures = []
+    metals = {layer: cell.flat(layer + ".drawing") for layer in WIDE_LAYERS}
+    if all(metal.is_empty() for metal in metals.values()):
+        raise CheckError("no drawn metal on %s for the wide-line rules" % ", ".join(WIDE_LAYERS))
+    ind = cell.flat("IND.drawing")
+
+    wide_shapes = {}
+    over_ten = 0
+    for layer, rule, space, width, run in WIDE_RULES:
+        metal = metals[layer]
+        if metal.is_empty():
+            continue
+
+        # Metal fillers have rules of their own (MnFil, TMnFil), so only the
+        # drawing layer is measured, as the kit's deck does.
+        wide = wide_part(metal - ind if layer == "TopMetal2" else metal, width, dbu)
+        if rule.endswith(".f"):
+            over_ten += metal.interacting(wide).count()
+        else:
+            wide_shapes[layer] = metal.interacting(wide).count()
+        if wide.is_empty():
+            continue
+
+        # A separation check of the metal against its own wide part misses
+        # two wide lines facing each other, because the shielding stops at
+        # the coincident edges of the two inputs (the kit's deck drops them
+        # the same way). The space check of the metal alone keeps them, and
+        # the run is taken along the outline of the wide part.
+        rims = wide.edges() & metal.edges()
+        limit = int(round(space / dbu))
+        longer = int(round(run / dbu))
+        found = []
+        for pair in metal.space_check(limit, False, db.Metrics.Euclidian).each():
+            length = max(run_beside(pair.first, pair.second, rims),
+                         run_beside(pair.second, pair.first, rims))
+            if length <= longer:
+                continue
+            boxes = sorted((shape_at(metal, edge).bbox() for edge in (pair.first, pair.second)),
+                           key=lambda box: (box.left, box.bottom, box.right, box.top))
+            if boxes[0] == boxes[1]:
+                shapes = "within %s" % where(boxes[0], dbu)
+            else:
+                shapes = "between %s and %s" % (where(boxes[0], dbu), where(boxes[1], dbu))
+            spot = pair.bbox()
+            found.append(((spot.left, spot.bottom, spot.right, spot.top),
+                          "%s: %s space %s um over a run of %s um %s at %s, "
+                          "limit %g um beside a line wider than %g um over more than %g um"
+                          % (rule, layer, um(pair.distance(), dbu), um(length, dbu),
+                             shapes, where(spot, dbu), space, width, run)))
+        failures += [message for _, message in sorted(found)]
+
+    counted = ", ".join("%s %d" % (layer, count) for layer, count in wide_shapes.items() if count)
+    report = "wide lines: %s%s, %d of them over 10 um, %s" % (
+        plural(sum(wide_shapes.values()), "wide shape"), " (%s)" % counted if counted else "",
+        over_ten, plural(len(failures), "short space"))
+    return report, failures
+
+
+# ----------------------------------------------------------------------------
 #  Cells
 # ----------------------------------------------------------------------------
 
@@ -482,6 +602,8 @@ def check_cell(gds, name, table, options):
             results.append(check_isolbox(cell, options.vdd))
         if "lub" in options.checks:
             results.append(check_lub(cell, options.limit))
+        if "wide" in options.checks:
+            results.append(check_wide(cell))
     except CheckError as error:
         print("%s cannot check: %s" % (prefix, error))
         print("%s FAILED" % prefix)
@@ -529,11 +651,11 @@ def config_cells(path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="guard ring, isolbox tie and LU.b checks")
+    parser = argparse.ArgumentParser(description="guard ring, isolbox tie, LU.b and wide-line checks")
     parser.add_argument("config", nargs="?", help="sign-off configuration with a [library]")
     parser.add_argument("--gds", help="one layout, with --cell")
     parser.add_argument("--cell", help="top cell of --gds")
-    parser.add_argument("--checks", default=",".join(CHECKS))
+    parser.add_argument("--checks", default=",".join(DEFAULT_CHECKS))
     parser.add_argument("--vss", default="VSS")
     parser.add_argument("--vdd", default="VDD")
     parser.add_argument("--limit", type=float, default=20.0, help="LU.b distance in um")

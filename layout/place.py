@@ -3,6 +3,9 @@
 # ============================================================================
 #
 # klayout -zz -r layout/place.py -rd place=FILE.place -rd gds=FILE.gds
+#
+# An inst record copies a cell from its GDS, which the top cell then
+# holds flat.
 
 import os
 import sys
@@ -65,6 +68,30 @@ def main():
         trans = pya.DCplxTrans(1.0, rotation, False, x, y)
         top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
+    # A stage cell's pins become plain labels of the top cell, whose own
+    # pins are the block's.
+    pin_layers = [layout.layer(*spec) for name, spec in layers.items() if name.endswith(".pin")]
+    instances = []
+
+    def insert_cell(cell_name, path, x, y, rotation, mirror, where):
+        if not os.path.isfile(path):
+            fail("%s: layout not found: %s" % (where, path))
+        source = pya.Layout()
+        try:
+            source.read(path)
+        except RuntimeError as error:
+            fail("%s: cannot read %s: %s" % (where, path, error))
+        if not source.has_cell(cell_name):
+            fail("%s: %s holds no cell %s" % (where, path, cell_name))
+        if source.dbu != layout.dbu:
+            fail("%s: %s has a database unit of %g um" % (where, path, source.dbu))
+        cell = layout.create_cell(cell_name)
+        cell.copy_tree(source.cell(cell_name))
+        for index in pin_layers:
+            cell.shapes(index).clear()
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1.0, rotation, mirror, x, y)))
+        instances.append(cell_name)
+
     with open(place) as handle:
         for number, line in enumerate(handle, 1):
             where = "%s:%d" % (place, number)
@@ -109,6 +136,11 @@ def main():
                           "vn_columns": int(columns), "vn_rows": int(rows)}
                 place_pcell("via_stack", params, um(fields[3], where), um(fields[4], where),
                             0.0, where)
+            elif kind == "inst":
+                if len(fields) != 7:
+                    fail("%s: inst needs a cell, a GDS, x, y, a rotation and a mirror flag" % where)
+                insert_cell(fields[1], fields[2], um(fields[3], where), um(fields[4], where),
+                            um(fields[5], where), fields[6] == "1", where)
             elif kind == "label":
                 if len(fields) != 5:
                     fail("%s: label needs a layer, x, y and a text" % where)
@@ -119,6 +151,8 @@ def main():
 
     if top is None:
         fail("%s: no cell line" % place)
+    if instances:
+        top.flatten(-1, True)
     os.makedirs(os.path.dirname(os.path.abspath(gds)), exist_ok=True)
     layout.write(gds)
     print("place.py: wrote %s" % gds)

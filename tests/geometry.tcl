@@ -23,6 +23,7 @@ proc read_place {path} {
         switch -- [lindex $fields 0] {
             cell  { set numbers {} }
             pcell { set numbers {3 4 5} }
+            inst  { set numbers {3 4 5} ; set count 7 }
             box   { set numbers {2 3 4 5} ; set count 6 }
             via   { set numbers {3 4} ; set count 6 }
             label { set numbers {2 3} ; set count 5 }

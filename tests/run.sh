@@ -40,6 +40,7 @@ step "budgeted schematic" make --no-print-directory budgeted
 
 # kit's KLayout LVS on every cell
 step "klayout lvs" make --no-print-directory lvs-klayout
+step "wide-line rule" make --no-print-directory check-wide
 
 # whole sign-off: only PASS, or OPEN with every failure on the pending list
 signoff_ok() {

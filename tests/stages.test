@@ -110,13 +110,13 @@ test bank-unequal-join {a join of segments of unequal length at the top is led o
 #  Cells
 # ----------------------------------------------------------------------------
 
-test cell-chain {each tile, transistor and rppd segment is one PCell, four isolboxes in the KLayout netlist} -body {
+test cell-chain {each tile, transistor and rppd segment is one PCell, four isolboxes in the KLayout netlist, seven ports and one inner trunk labelled} -body {
     set result [::fan::stages::cell [file join $::cases stages_chain.spice]]
     set place [dict get $result place]
     list [dict get $result slots] [dict get $result isolboxes] \
         [regexp -all {\npcell } $place] [regexp -all {\nDISO_} [dict get $result klayout]] \
-        [regexp -all {\nlabel Metal3.text} $place]
-} -result {6 4 16 4 7}
+        [regexp -all {\nlabel Metal3.text} $place] [regexp -all {\nbox Metal3.pin} $place]
+} -result {6 4 16 4 8 7}
 
 test cell-unused-port {a port that reaches no device fails} -body {
     ::fan::stages::cell [file join $::cases stages_ports.spice]
@@ -210,3 +210,77 @@ test lvs-input-no-gds {a missing layout fails} -body {
 } -match glob -result {1 {lvs_klayout: cannot read *no_such.gds}}
 
 cleanupTests
+
+# ----------------------------------------------------------------------------
+#  Gate bus of the input array
+# ----------------------------------------------------------------------------
+
+# Records of a placement whose first field is kind, as lists of fields.
+proc records_of {place kind} {
+    set found {}
+    foreach line [split $place "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq $kind} {
+            lappend found $fields
+        }
+    }
+    return $found
+}
+
+test bus-layout {the array's gates, RF and the capacitor straps meet one bus left of the ladder; RFIN leaves at the left edge on Metal5} -body {
+    set result [::fan::stages::cell [file join $::cases stages_bus.spice]]
+    set place [dict get $result place]
+    set labels [lmap record [records_of $place label] {
+        expr {[lindex $record 4] eq "X" ? $record : [continue]}
+    }]
+    lassign [lindex $labels 0] - layer bus_x
+    set stubs [llength [lmap record [records_of $place via] {
+        expr {[lrange $record 1 3] eq [list Metal2 Metal3 $bus_x] ? $record : [continue]}
+    }]]
+    set straps [llength [lmap record [records_of $place via] {
+        expr {[lrange $record 1 3] eq [list Metal3 TopMetal1 $bus_x] ? $record : [continue]}
+    }]]
+    set rfin [lsearch -inline -index 0 [dict get $result pins] RFIN]
+    lassign [dict get $result outline] left
+    list [llength $labels] $layer [expr {$bus_x < 0}] $stubs $straps \
+        [lsearch -index 0 [dict get $result pins] X] [lindex $rfin 1] \
+        [format %.2f [expr {[lindex $rfin 2] - $left}]]
+} -result {1 Metal3.text 1 3 2 -1 Metal5 0.50}
+
+test bus-two-outer {capacitors of the bus with two outer plate nets fail} -body {
+    ::fan::stages::cell [file join $::cases stages_bus_two_outer.spice]
+} -returnCodes error -match glob -result {*more than one outer plate net (RFIN, RFX)}
+
+test bus-inner-left {a bus capacitor led to a trunk left of another fails} -body {
+    ::fan::stages::cell [file join $::cases stages_bus_inner_left.spice]
+} -returnCodes error -match glob -result {CC1: a capacitor led to a trunk stands left of another}
+
+test bus-undriven {capacitors on the bus with no device on it fail} -body {
+    ::fan::stages::cell [file join $::cases stages_bus_undriven.spice]
+} -returnCodes error -match glob -result {*capacitors on X, but no device of the cell reaches it}
+
+# Every body, PMOS gate and signal node of a stage cell carries a label on
+# metal in its placement, so that an extractor keeps its name.
+test labels-stage-cells {every BN, BP, PG net and X, Y, Z and S of each stage cell is labelled on metal} -body {
+    set unlabelled {}
+    set counted 0
+    foreach cell $::fan::stages::cells {
+        set path [file join $::test_root sch lna_$cell.spice]
+        lassign [::fan::stages::read_cell $path] name ports devices
+        set nets [lsort -unique [concat {*}[lmap device $devices {dict get $device nodes}]]]
+        set wanted [lmap net $nets {
+            expr {[regexp {^(BN|BP|PG)[A-Z0-9]+$|^[XYZS]$} $net] ? $net : [continue]}
+        }]
+        set result [::fan::stages::cell $path]
+        set texts [lmap record [records_of [dict get $result place] label] {
+            expr {[regexp {^(Metal[1-5]|TopMetal[12])\.text$} [lindex $record 1]] ? [lindex $record 4] : [continue]}
+        }]
+        foreach net $wanted {
+            incr counted
+            if {$net ni $texts} {
+                lappend unlabelled lna_$cell:$net
+            }
+        }
+    }
+    list $unlabelled $counted
+} -result {{} 27}
