@@ -16,7 +16,8 @@ CELLS        := sfbb_inv
 NETLISTS     := $(foreach cell,$(CELLS),sch/$(cell).spice sch/$(cell)_klayout.spice)
 STAGES       := input cpath c2 output bias
 STAGE_CELLS  := $(STAGES:%=sch/lna_%.spice)
-STAGE_VIEWS  := $(STAGES:%=build/layout/lna_%.place) $(STAGES:%=sch/lna_%_klayout.spice) build/layout/lna.place
+STAGE_VIEWS  := $(STAGES:%=build/layout/lna_%.place) $(STAGES:%=sch/lna_%_klayout.spice) build/layout/lna.place \
+                sch/lna_klayout.spice
 PLACEMENTS   := $(CELLS:%=build/layout/%.place) $(STAGES:%=build/layout/lna_%.place) build/layout/lna.place
 LAYOUTS      := $(CELLS:%=build/gds/%.gds) $(STAGES:%=build/gds/lna_%.gds) build/gds/lna.gds
 
@@ -55,7 +56,7 @@ sch/lna.spice $(STAGE_CELLS) &: specs/lna_sizes.spec specs/lna.spec $(TOOL_SOURC
 sch/lna_budgeted.spice: specs/lna_sizes.spec specs/lna.spec $(TOOL_SOURCES)
 	$(TOOL) netlist -budget 1
 
-$(STAGE_VIEWS) &: $(STAGE_CELLS) $(TOOL_SOURCES)
+$(STAGE_VIEWS) &: $(STAGE_CELLS) sch/lna.spice $(TOOL_SOURCES)
 	$(TOOL) place
 
 benches/lna_sp.sp benches/lna_noise.sp benches/lna_ip3.sp &: specs/lna.spec signoff/lna.limits.toml $(TOOL_SOURCES)
@@ -155,12 +156,15 @@ parasitics-cells: layouts
 # ----------------------------------------------------------------------------
 
 lvs-klayout: netlists layouts
-	@for cell in $(CELLS) $(STAGES:%=lna_%); do layout/lvs_klayout.sh $$cell || exit 1; done
+	@for cell in $(CELLS) $(STAGES:%=lna_%) lna; do layout/lvs_klayout.sh $$cell || exit 1; done
 
-# picture of the input array for doc/layout.rst, outside CI
-layout-images: build/gds/lna_input.gds layout/image.py
-	klayout -zz -r layout/image.py -rd gds=$< -rd png=doc/lna_input_array.png \
+# pictures of the input array and of the floorplan for doc/layout.rst,
+# outside CI
+layout-images: build/gds/lna_input.gds build/gds/lna.gds layout/image.py
+	klayout -zz -r layout/image.py -rd gds=build/gds/lna_input.gds -rd png=doc/lna_input_array.png \
 	    -rd box=-3,48,30,92 -rd width=620 -rd height=820
+	klayout -zz -r layout/image.py -rd gds=build/gds/lna.gds -rd png=doc/lna_floorplan.png \
+	    -rd width=900 -rd height=970
 
 # guard rings, isolbox ties and LU.b of every library cell with a layout,
 # stopping at the first failing cell

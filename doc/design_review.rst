@@ -134,7 +134,7 @@ run that covers each.
        counts only ties outside nBuLay. The fault names the ring check.
      - ``make check-rings`` (layout/check_layout.py) runs the ring, isolbox
        tie and LU.b checks on the GDS of every drawn cell, and all six pass
-       (Stage cells of the LNA, layout, section 4). The fault no_guard_ring
+       (Stage cells and assembly of the LNA, layout, section 5). The fault no_guard_ring
        fails it with "guard ring open", and untied_isolbox, which neither
        LVS sees, with "isolbox ring not tied to VDD"; the whole signoff run
        counts both as caught. An isolbox that shares one hole of the ladder
@@ -478,8 +478,11 @@ until the step that covers it is built.
        there; peaking (1.36 dB at ss_hot) and NF stand pending. Only inner
        nets of 10 to 15 fF hold the gain there together with the plain
        schematic's peaking (Sizing studies of the LNA, section 7).
-       ``make parasitics`` holds an extracted layout to the budget; it has
-       no layout of lna to run on yet.
+       ``make parasitics`` holds Magic's extraction of the whole lna cell
+       to the budget and fails: S, Y, Z and RFOUT carry 120.6, 90.6, 74.1
+       and 58.3 fF, and after extraction gain (8.50 dB), gain_low,
+       s11_low and peaking (4.29 dB) miss at ss_hot and stand pending
+       (Stage cells and assembly of the LNA, layout, sections 7 and 8).
    * - DR26
      - CIN's bottom plate is not in the kit's cap_cmim model, so the
        schematic never sees it: 69 fF for 10 pF by the kit's Metal5
@@ -494,7 +497,8 @@ until the step that covers it is built.
        tests/budget.test holds the plate of 10 pF against the hand figure
        (68.93 fF), and the solver's S11 with the plates alone against a
        schematic run with the same capacitors at ss_hot within 0.3 dB.
-       Row s11 after extraction comes with the layout.
+       After extraction of the whole layout RFIN holds 55.2 fF against its
+       budget of 63.3 fF and row s11 is met, -10.48 dB at ss_hot.
    * - DR27
      - klayout-pex's netlist holds an isolbox device for each NMOS tile,
        which signoff refuses as extracted; klayout-pex exits 0 even then;
@@ -505,8 +509,11 @@ until the step that covers it is built.
        the extractor before ``signoff run``, takes the fallback from a
        configuration without extracted, and every net that a testbench
        finds by name is labelled on metal.
-     - Not built yet. own:pex:klayout_pex stands in signoff/pending until
-       the extraction step; the labels come with the whole layout.
+     - The labels are built: every body, PG net and X, Y, Z and S of
+       the stage cells is labelled on metal (tests/stages.test,
+       labels-stage-cells), and the lna cell holds them flat. The pex step
+       is not built yet, and own:pex:klayout_pex stands in signoff/pending
+       until the extraction step.
    * - DR28
      - MOS decoupling between VDD and VSS stays biased in power-down and
        leaks about 220 nA a picofarad at ff_hot, so about 2 pF spends the
@@ -515,9 +522,9 @@ until the step that covers it is built.
      - Every bypass and decoupling capacitor stays cap_cmim.
      - tests/lna.test (kit-devices, no-mos-decoupling): every capacitor of
        the netlist is cap_cmim and no transistor has its drain on its
-       source with its gate elsewhere. Rows ipd_static (0.52 uA at ff_hot
-       on the schematic) and ipd after extraction come with the layout
-       and the register.
+       source with its gate elsewhere. The layout holds only cap_cmim, and
+       row ipd_static is met after extraction, 0.52 uA at ff_hot. Row ipd
+       comes with the register.
    * - DR29
      - The floor of NF over RF alone holds B's gamma and gm per femtofarad
        at the chosen PMOS-to-NMOS ratio; with B's signal gm from its NMOS

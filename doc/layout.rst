@@ -2,25 +2,28 @@
 ..  layout.rst      stage cells of the LNA, layout datasheet
 .. ==========================================================================
 
-=====================================
-Stage cells of the LNA, layout
-=====================================
+===========================================
+Stage cells and assembly of the LNA, layout
+===========================================
 
 1 Cells
 =======
 
-The LNA is drawn as five stage cells. ``fanlnasizer netlist`` cuts them from
-the LNA's netlist (sch/lna_*.spice), and ``fanlnasizer place`` draws each of
-them from its own netlist into a placement file (build/layout/lna_*.place),
-which layout/place.py turns into GDS with the kit's PCells. Every device of a
+The LNA is drawn as five stage cells and the lna cell that holds them.
+``fanlnasizer netlist`` cuts the stage cells from the LNA's netlist
+(sch/lna_*.spice), and ``fanlnasizer place`` draws each of them from its
+own netlist into a placement file (build/layout/lna_*.place), which
+layout/place.py turns into GDS with the kit's PCells. Every device of a
 cell netlist is one PCell, so the layout holds exactly the schematic's
-devices. The cells and their ports are listed below.
+devices. The same step then places the five cells and their wiring in
+build/layout/lna.place (section 4). The stage cells and their ports are
+listed below.
 
 ==========  ============================================  =====================================
 Cell        Content                                       Ports
 ==========  ============================================  =====================================
 lna_input   stages A and B, RF, CIN, their gate bias,     RFIN PD VDD VSS BPA PB PDB S VSSS Y
-            body dividers and bypasses
+            body dividers and bypasses                    (RFIN on Metal5 at the left edge)
 lna_cpath   stages C1 and L with the same                 PD VDD VSS PB PDB VSSS Y Z
 lna_c2      stage C2 with the same                        PD VDD VSS PB PDB S VSSS Z
 lna_output  stage D, RD, the gain step (CGS, RG, MSWG,    RFOUT PD GAIN VDD VSS PB PDB S VSSS
@@ -54,7 +57,12 @@ Every terminal leaves its slot on a Metal2 row to the right, where each net
 has a vertical Metal3 trunk (0.8 um for VDD, VSS and VSSS, 0.4 um for the
 others, on a 1.6 um pitch). The cap_cmim column stands right of the trunks,
 each top plate led left on TopMetal1 and each bottom plate on Metal5. The
-ports run up to the top edge of the cell and are labelled there on Metal3.
+ports run up to the top edge of the cell and are pins there on Metal3.
+Every other trunk carries a label of its net at its top end, so that an
+extractor keeps the names of the bodies (BN, BP), the PMOS gates (PG) and
+the inner nodes. A test of the placement records (tests/stages.test,
+labels-stage-cells) finds a label on metal for each of the 27 such nets
+of the five cells.
 
 3 Input array
 =============
@@ -66,34 +74,89 @@ offset moves NF the most of the two (Mismatch spread and sensitivity of
 the LNA, section 2), and the middle tiles have the same neighbours on both
 sides. With the halves of A unequal, and the fingers counted at the slot
 pitch, the centroid of A sits 0.03 of a pitch from the array's centre and
-that of B on it. The figure below is drawn from
-build/gds/lna_input.gds by ``make layout-images``, and the slot at its top is
-the PMOS of A.
+that of B on it.
+
+X has no trunk. The gates of the four tiles leave their straps at the left
+end and meet one Metal3 bus, 0.4 um wide, 1.2 um outside the guard ring,
+which also takes RF's end from the resistor bank below. The capacitors on
+X (the four segments of CIN and the coupling capacitors of PGA and PGB)
+stand in a block of two rows left of the bus. The top plates of each row
+are joined by a TopMetal1 strap that ends on the bus, the lower plates of
+CIN are joined on Metal5 and led down the block's left edge, where RFIN is
+the cell's pin, and the lower plates of the coupling capacitors run on
+Metal5 across the ladder to the PGA and PGB trunks. The guard ring at VSS
+lies between the bus and every Y or S wire of the tiles. The figure below
+is drawn from build/gds/lna_input.gds by ``make layout-images``, and shows
+the bus at the left and the four tiles of the array.
 
 .. image:: lna_input_array.png
    :width: 60%
 
 The drawn widths and finger counts of A and B, read from the placement
 record of every tile, equal the sizing file's (tests/stages.test,
-drawn-input-array).
+drawn-input-array). Redrawn this way, lna_input carries 51.0 fF on X
+against 112.4 fF with X on a trunk, and 55.2 fF on RFIN against 87.2 fF
+(section 7).
 
-4 Checks
+4 Assembly
+==========
+
+The lna cell holds the five stage cells flat. The row of the signal path
+(lna_input, lna_cpath, lna_c2 and lna_output, from left to right) is
+mirrored so that the ports at each cell's top edge face a routing channel
+below it, and lna_bias, which holds the VSSS decoupling, sits below the
+channel with its ports up. Each port leaves its cell on a Metal3 riser to
+a Metal4 track of its own net, and the bias cell is shifted right until
+none of its risers comes within 0.6 um of a riser of the row on the same
+heights. RFIN is the pin that lna_input leaves at its left edge, RFOUT
+ends its track at the right edge, and EN, PD, GAIN, VDD and VSS end theirs
+at the left edge, each a pin on metal in the top cell. A stage cell's pins
+become plain labels of the top cell when it is copied in (the inst record
+of place.py), so the top cell holds exactly the seven pins of the LNA.
+The tracks are listed below from the row downwards.
+
+===========================================  ==========  ===============
+Nets                                         Width (um)  Space (um)
+===========================================  ==========  ===============
+GAIN, RFOUT, S, Y, Z (row only)              0.5         0.8
+BPA, PB, PD, PDB (shared)                    0.5         0.8
+VDD, VSS, VSSS (shared supplies)             3.0         0.8
+EN (bias cell only)                          0.5         0.8
+===========================================  ==========  ===============
+
+The supplies run as these three rails and each cell's own trunks. They are
+not a grid: each stage cell meets a rail through its 0.8 um trunk, and the
+stage sources reach the trunk through one Metal2 stub and one via each
+(section 9). The floorplan below is drawn from build/gds/lna.gds by
+``make layout-images``.
+
+.. image:: lna_floorplan.png
+   :width: 90%
+
+5 Checks
 ========
 
-The run of ``signoff run signoff/lna.toml`` on the netlist of section 1 gave
-the results below. The KLayout counts are those of the kit's run_lvs.py
-after its merging of parallel and series devices, isolboxes included.
+The run of ``signoff run signoff/lna.toml`` on the netlists of section 1
+gave the results below. The KLayout counts are those of the kit's
+run_lvs.py after its merging of parallel and series devices, isolboxes
+included; for lna, layout/lvs_klayout.sh reports the match of the netlist
+that ``fanlnasizer place`` writes from the stage cells' KLayout netlists
+(sch/lna_klayout.spice, 194 devices and 14 isolboxes). Wiring is
+signoff's pex figure, the capacitance of Magic's extraction. The
+wide-line column is ``make check-wide`` (section 5.1).
 
-==========  ========  ==================  ==================  ===========  =================
-Cell        DRC       LVS (signoff),      LVS (KLayout),      Wiring (fF)  Rings and ties
-                      devices matched     devices matched
-==========  ========  ==================  ==================  ===========  =================
-lna_input   clean     53, 10 ports        37 (6 isolboxes)    872.9        1 ladder, 6 ties
-lna_cpath   clean     42, 8 ports         34 (4 isolboxes)    515.0        1 ladder, 4 ties
-lna_c2      clean     21, 8 ports         16 (2 isolboxes)    198.1        1 ladder, 2 ties
-lna_output  clean     30, 9 ports         23 (2 isolboxes)    448.4        1 ladder, 2 ties
-lna_bias    clean     48, 8 ports         44                  1118         1 ladder, none
-==========  ========  ==================  ==================  ===========  =================
+==========  ========  ==================  ==================  ===========  =================  ==========
+Cell        DRC       LVS (signoff),      LVS (KLayout),      Wiring (fF)  Rings and ties     Wide-line
+                      devices matched     devices matched                                     spaces
+==========  ========  ==================  ==================  ===========  =================  ==========
+lna_input   clean     53, 10 ports        37 (6 isolboxes)    690.9        1 ladder, 6 ties   0 short
+lna_cpath   clean     42, 8 ports         34 (4 isolboxes)    515.0        1 ladder, 4 ties   0 short
+lna_c2      clean     21, 8 ports         16 (2 isolboxes)    198.1        1 ladder, 2 ties   0 short
+lna_output  clean     30, 9 ports         23 (2 isolboxes)    448.4        1 ladder, 2 ties   0 short
+lna_bias    clean     48, 8 ports         44                  1118         1 ladder, none     0 short
+lna         clean     194, 7 ports        match (14           3248         5 ladders,         0 short
+                                          isolboxes)                       14 ties
+==========  ========  ==================  ==================  ===========  =================  ==========
 
 ``make check-rings`` (layout/check_layout.py) finds every isolbox and n-well
 inside a closed P+ ring at VSS, every isolbox ring on VDD, and every N+
@@ -107,32 +170,68 @@ The layout faults are caught as follows. no_isolation (the isolboxes of A's
 tiles left out) fails signoff's LVS of lna_input. no_guard_ring (the ladder
 of the cell holding A left out) fails ``make check-rings`` with "guard ring
 open". untied_isolbox (the VDD tie of the isolbox of MNA_1 left out) fails
-it with "isolbox ring not tied to VDD", while both LVS still match.
+it with "isolbox ring not tied to VDD", while both LVS still match. The
+faults of the schematic (divider_cut, half_width and sign_flip) rebuild
+the layout as well, so that their rows are judged on the faulted layout's
+extraction; half_width is caught there by row s11 and divider_cut by row
+ibody.
 
-5 Area
+5.1 Wide-line spacing
+---------------------
+
+The check measures the kit's wide-line rules on the merged drawing layer
+of each metal, without filler. The rules are listed below as the kit's
+layout rules give them.
+
+=================  ===================  ==========  ===============  =============
+Rule               Layers               Space (um)  Width over (um)  Run over (um)
+=================  ===================  ==========  ===============  =============
+M1.e               Metal1               0.22        0.3              1.0
+M1.f               Metal1               0.60        10.0             10.0
+Mn.e               Metal2 to Metal5     0.24        0.39             1.0
+Mn.f               Metal2 to Metal5     0.60        10.0             10.0
+TM2.bR             TopMetal2            5.00        5.0              50.0
+=================  ===================  ==========  ===============  =============
+
+A wide part is the part of a shape wider than the rule's width, and every
+space from it to other metal of the same layer below the rule's value over
+a parallel run longer than the rule's run is reported with both shapes.
+The kit's own statements for these rules compare the metal with its own
+opening only, and on a test layout they flagged the wide-to-narrow pair
+but missed two wide lines 0.215 um apart and a notch of 0.215 um, so the
+project's check measures the space of the metal itself (tests/wide_line.test,
+cases both_wide and notch). TM2.bR is a recommended rule that the kit
+does not check within IND; the check leaves IND out in the same way. No
+cell holds TopMetal2.
+
+6 Area
 ======
 
-The area of each cell, as signoff's LVS reports it, is listed below with
-the cap_cmim area that the cell holds.
+The area of each part is listed below, as ``fanlnasizer place`` draws it,
+with the cap_cmim area that it holds. signoff's figure for lna is
+252860 um2, the bounding box of the GDS.
 
-==========  ===========  =============
-Cell        Area (um2)   cap_cmim (um2)
-==========  ===========  =============
-lna_input   35576        9252
-lna_cpath   14188        3167
-lna_c2      6063         1500
-lna_output  17255        4501
-lna_bias    48079        14669
-Sum         121161       33089
-==========  ===========  =============
+==========  ===========  ==============
+Part        Area (um2)   cap_cmim (um2)
+==========  ===========  ==============
+lna_input   32016        9252
+lna_cpath   14173        3167
+lna_c2      6054         1500
+lna_output  17239        4501
+lna_bias    48047        14669
+channel     13395        0
+Parts       130924       33089
+lna         252808
+==========  ===========  ==============
 
 The stretch row area holds the LNA to 20000 um2. The cap_cmim alone take
-33089 um2, so the row is out of reach with these capacitors. The cells are
-also loose: the trunks run beside the caps' column, and every slot of a
-cell's ladder is as wide as its widest slot.
+33089 um2, so the row is out of reach with these capacitors. Half of the
+bounding box is empty: lna_bias stacks its 40 transistor slots in one
+column 328 um tall, which leaves the space right of it under the row
+unused, and each stage cell is as wide as its widest slot.
 
-6 Parasitic report of the stage cells
-=====================================
+7 Parasitic report
+==================
 
 ``fanlnasizer parasitics`` sums the capacitors of Magic's extraction
 (``signoff extract``) by net, matching names without regard to case and
@@ -145,61 +244,42 @@ on it (CIN on RFIN, the coupling capacitor of each split gate on its PG
 net). The figure of a pair such as X:Y is the capacitance between its two
 nets.
 
-The figures below were made by ``make parasitics-cells``, which extracts
-the five cells as drawn for the resized design (Sizing studies of the LNA,
-section 7) and runs ``fanlnasizer parasitics -partial 1`` on lna_input
-alone and on the five cells together, against the budget of that section.
-The budgeted nets that lna_input holds are listed below. The others (Z,
-RFOUT, PGC1, PGL, PGC2 and PGD) lie in other cells and are reported as
-absent.
+``make parasitics`` extracted the whole lna cell as drawn for the resized
+design (Sizing studies of the LNA, section 7) and gave the figures below.
+It exits non-zero, because every net but RFIN and the two pairs is over
+its budget.
 
 ========  ===========  ===========  ==========
 Net       Figure (fF)  Budget (fF)  Over (fF)
 ========  ===========  ===========  ==========
-RFIN      87.2         63.3         23.9
-X         112.4        35.0         77.4
-Y         66.2         10.0         56.2
-S         48.6         15.0         33.6
-PGA       52.6         18.6         34.0
-PGB       52.4         16.3         36.1
-X:Y       2.7          1.0          1.7
-X:S       2.3          1.0          1.3
-========  ===========  ===========  ==========
-
-X holds 117.4 fF in all. Of this, 44.6 fF is to VSS, 18.2 and 17.4 fF are
-to the bodies of A and B (bna, bnb), 13.0 fF is to RFIN and 5.0 fF is to Y
-and S, which is held as coupling. RFIN holds CIN's bottom plate of
-48.3 fF, so its wiring is 38.9 fF against 15 fF. The sum over the five
-cells is listed below. It holds every budgeted net, but none of the wiring
-between the cells, which the assembled LNA will add.
-
-========  ===========  ===========  ==========
-Net       Figure (fF)  Budget (fF)  Over (fF)
-========  ===========  ===========  ==========
-RFIN      87.2         63.3         23.9
-X         112.4        35.0         77.4
-Y         93.8         10.0         83.8
-Z         66.7         10.0         56.7
-S         111.2        15.0         96.2
-RFOUT     52.7         10.0         42.7
-PGA       52.6         18.6         34.0
-PGB       52.4         16.3         36.1
+RFIN      55.2         63.3         within
+X         51.0         35.0         16.0
+Y         90.6         10.0         80.6
+Z         74.1         10.0         64.1
+S         120.6        15.0         105.6
+RFOUT     58.3         10.0         48.3
+PGA       58.1         18.6         39.5
+PGB       56.9         16.3         40.6
 PGC1      34.6         8.9          25.6
 PGL       35.9         8.9          27.0
 PGC2      23.4         8.0          15.5
 PGD       50.5         17.8         32.6
-X:Y       2.7          1.0          1.7
-X:S       2.3          1.0          1.3
+X:Y       0.7          1.0          within
+X:S       0.5          1.0          within
 ========  ===========  ===========  ==========
 
-Every figure is over its budget, so the target fails, as expected of the
-cells as drawn, whose terminals all run to trunk columns. The inner nets
-are furthest over: S, Y and Z carry 6 to 9 times their budget, and the
-budgets of 10 to 15 fF on them are the ones that the gain row at ss_hot
-needs. Nets are summed by name, so the internal joints of the rppd banks,
-which Magic names by position (net_3_2_0) and which recur from cell to
-cell, are also added together in the report's table of every net. No
-budgeted net is among them.
+The three nets of the input are divided as follows. X holds 52.2 fF in
+all: 25.8 fF to VSS, 11.7 fF to RFIN, 3.5 and 3.1 fF to PGA and PGB, and
+1.2 fF to Y and S, which is held as coupling. The coupling to RFIN and to
+the PG nets lies between the plates of the capacitors on X, where the
+top plate's edge faces the lower plate's 0.6 um surround, so it is in
+parallel with CIN and the coupling capacitors rather than a load on the
+source; the report counts it against X all the same. RFIN holds 55.2 fF:
+41.6 fF to VSS, most of it CIN's lower plates, and the same 11.7 fF to X.
+S holds 121.1 fF: 31.7 fF to VSS, 21.9 fF to VSSS and 12.3 fF to VDD,
+from its trunks beside the supply trunks in three cells and its track
+across the channel, and 9.4 fF to BND in lna_output. Y (91.3 fF) and Z
+(74.1 fF) are made the same way.
 
 The extraction was checked against the kit's values on a lone Metal2 line
 of 100 um by 1 um, away from anything else. Magic gave 8.847 fF, and the
@@ -207,13 +287,83 @@ kit's typical Metal2 values give 1.818 fF of area (18.180 aF/um2) and
 7.029 fF of edge (34.798 aF/um), 8.847 fF in all (tests/parasitics.test,
 parasitics-metal2-line).
 
-7 Not built
-===========
+``make parasitics-cells`` runs the same report on lna_input alone and on
+the five stage cells summed, without the channel. For lna_input, X and
+RFIN are as above, and Y, S, PGA and PGB carry 52.3, 33.9, 58.1 and
+56.9 fF. With X on a trunk, as first drawn, lna_input carried 112.4 fF on
+X and 87.2 fF on RFIN.
 
-The assembly of the lna cell from the stage cells, its routing and its
-extraction are not drawn yet, so every row of the LNA is still judged on
-the schematic. The VDD and VSSS trunks carry the stage currents, several
-mA in the input array, on 0.8 um of Metal3, and each Metal2 row meets its
-trunk through a single via, so neither current density nor the wiring's
-resistance has been judged. The stage cells are
-not simulated after extraction.
+8 Rows after extraction
+=======================
+
+``signoff run signoff/lna.toml`` held every row to Magic's extraction of
+lna (capacitance only). The worst figure of each binding row is listed
+below beside the plain schematic's and the budgeted schematic's
+(``make budgeted``); the schematic figures are those of Sizing studies of
+the LNA, section 7.
+
+============  ==========  =============  ===============  ===============  ========
+Row           Limit       Extracted      Plain            Budgeted         Verdict
+                                         schematic        schematic        after
+                                                                           extraction
+============  ==========  =============  ===============  ===============  ========
+s11           -10 dB      -10.48 ss_hot  -13.02 ff_cold   -10.87 ss_hot    met
+gain          14 dB       8.50 ss_hot    15.88 ss_hot     14.28 ss_hot     missed
+nf            4.5 dB      10.91 ss_hot   9.33 ss_hot      9.91 ss_hot      missed
+idd           8 mA        7.90 ff_hot    7.72 ff_hot      7.72 ff_hot      met
+iip3          -10 dBm     -3.02 ss_cold  -7.40 ss_cold    -6.97 ss_cold    met
+ibody         1 uA        0.74 ff_hot    0.48 ff_hot      0.48 ff_hot      met
+gain_low      4 to 10 dB  2.05 ss_hot    5.03 ss_hot      4.32 ss_hot      missed
+s11_low       -10 dB      -9.90 ss_hot   -13.66 ss_hot    -10.53 ss_hot    missed
+ipd_static    1 uA        0.52 ff_hot    0.52 ff_hot      0.52 ff_hot      met
+peaking       1 dB        4.29 ss_hot    0.98 ss_hot      1.36 ss_hot      missed
+src_margin    0 mV        180.1 ss_hot   192.4 ss_hot     192.4 ss_hot     met
+============  ==========  =============  ===============  ===============  ========
+
+The mismatch rows follow: gain_mismatch 11.35 dB and nf_mismatch 8.98 dB
+at tt (sample 26 of 40 for both), with a spread of 0.23 dB in gain and
+0.08 dB in NF. NF at tt is 8.83 dB after extraction against 7.41 dB on
+the plain schematic. The inner nets S, Y, Z and RFOUT cost the gain rows
+and peaking: they carry 4 to 9 times the 10 to 15 fF with which the gain
+held at ss_hot on the budgeted schematic. IIP3 is 4.4 dB higher after
+extraction at ss_cold, where the extracted gain, the least over the band,
+is 11.76 dB.
+
+The extracted runs cost more than the schematic's, because Magic extracts
+each finger as a device (430 MOS against 95) and adds 3000 capacitors. An
+sp run took 6.6 s of a core and an ip3 run about 150 s, so the sp and ip3
+decks run with KLU, which halved both with the same figures (the .noise
+analysis of ngspice 45 refuses KLU), and the ip3 tones moved to 4.00 and
+4.02 GHz, which a 50 ns window holds in whole cycles. On the extracted
+netlist at tt, IIP3 was -1.84 dBm with the 50 ns window against -1.90 dBm
+with the 100 ns window of tones at 3.99 and 4.01 GHz, and -4.62 against
+-4.61 dBm at 1.0 V.
+
+9 Wire resistance
+=================
+
+The lna cell is extracted with capacitance only. A trial with
+``parasitics = "rc"`` in a copy of signoff/lna.toml gave a netlist with
+4642 wire resistors, on which the dc bench at tt drew 3.51 mA against
+6.93 mA on the extraction without them (and on the schematic), with no
+body forward biased (ibody 2e-05 uA). The effective resistance of the
+wire resistors from the VSSS port to the farthest piece of the net
+reached 74 ohm, and in lna_c2 alone the VDD and VSS nets reached 48 and
+273 ohm from their ports. The supplies
+reach each stage source through a 0.3 um Metal2 stub, one via and a
+0.8 um trunk, so the supply wiring of the stage cells, and not only the
+channel's rails, must be widened before resistance extraction can stand
+for the rows. With resistance the 54 sp runs of a sign-off, eight at a
+time, also took about 55 s of a core each against 16 s without it, which
+the CI budget cannot carry over every corner and sample. The rows on an extraction with
+wire resistance are therefore not judged yet.
+
+10 Not built
+============
+
+The supply grid and the wider supply wiring of section 9 are not drawn,
+and the current density of the trunks has not been judged. The inner nets
+are far over their budgets (section 7), and a floorplan that brings the
+C path and the output stage to the drains of A and B, rather than a
+channel between separate cells, is not drawn. The area is not compacted
+(section 6).

@@ -285,7 +285,7 @@ C1 1, L 0.75, C2 0.5 and D 3.25 units, two inversions, RF 250 ohm, RD
 425 ohm, sink 25 and diode 2 fingers) from a template that carries the
 gain step of section 8. Its figures at every corner are given below
 (``specs/study/run.sh specs/lna_sizes.spec``). They are taken on the
-netlist as the stage cells draw it (Stage cells of the LNA, layout): every
+netlist as the stage cells draw it (Stage cells and assembly of the LNA, layout): every
 stage tile has a dummy finger at each end, and the NMOS of A and B are each
 cut into two tiles for the common-centroid input array. The figures of the chosen design
 in sections 4, 5, 8, 9 and 10 were taken on the netlist before the dummies and
@@ -669,3 +669,26 @@ The items below are still to come, in the order of the plan.
   decides whether the rows of the budgeted schematic hold.
 - The floor of NF over RF and B's NMOS share of gm (section 5).
 - The register and its co-simulation testbench, and the hand-over views.
+
+The same script ran once on Magic's extraction of the whole layout
+(capacitance only, build/crossings/lna_extracted.spice, copied from
+``signoff extract signoff/lna.toml lna``) as its netlist. The figures are
+given below. The dc rows hold at every crossing; ibody reaches 0.70 uA
+(fs_hot) against 1 uA, and the gain misses at every crossing, as it does
+at the seven corners after extraction (Stage cells and assembly of the
+LNA, layout, section 8).
+
+==============  =====  =======  =======  ======  =======  =======  =========  ========
+Crossing        Idd    Ipd      Ibody    Margin  S11      Gain     S11, low   Low step
+                (mA)   (uA)     (uA)     (mV)    (dB)     (dB)     (dB)       (dB)
+==============  =====  =======  =======  ======  =======  =======  =========  ========
+ss_cold_1v0     3.77   0.64     5e-08    93      -9.31    6.46     -8.83      0.59
+ff_hot_1v0      6.18   0.50     0.17     96      -10.72   8.21     -10.28     2.39
+ss_cold_bcs     7.14   0.0001   9e-07    182     -13.11   12.43    -12.67     3.92
+ss_hot_bcs      7.73   0.023    0.68     121     -11.36   9.23     -10.89     2.48
+ff_cold_wcs     6.33   0.002    2e-06    332     -13.13   12.90    -12.41     4.23
+ff_hot_wcs      6.50   0.52     0.68     307     -11.10   9.81     -10.46     3.01
+ff_hot_wcs_1v0  5.10   0.49     0.17     150     -9.66    7.01     -9.16      1.48
+sf_hot          7.49   0.078    0.68     169     -11.67   10.23    -11.09     3.48
+fs_hot          6.83   0.21     0.70     260     -11.23   9.41     -10.65     2.45
+==============  =====  =======  =======  ======  =======  =======  =========  ========

@@ -251,3 +251,42 @@ proc ::fan::assemble::lna {results gds_folder} {
     return [dict create place $place width $width height $height area [expr {$width * $height}] \
         parts $parts outline [list $lna_left $lna_bottom $lna_right $lna_top] tracks $tracks]
 }
+
+# The netlist of lna for the kit's KLayout LVS: the devices and isolboxes
+# of the stage cells' KLayout netlists, which carry the LNA's own net
+# names, under the ports of the LNA's netlist at path.
+proc ::fan::assemble::klayout_netlist {path stages} {
+    if {![file readable $path]} {
+        error "$path: cannot read the LNA netlist"
+    }
+    set ports ""
+    foreach line [split [::fan::read_file $path] "\n"] {
+        if {[regexp -nocase {^\.subckt\s+lna\s+(.*)$} $line -> ports]} {
+            break
+        }
+    }
+    if {$ports eq ""} {
+        error "$path: no .subckt lna"
+    }
+    set out [::fan::netlist::banner lna_klayout.spice "lna, for the kit's KLayout LVS" place $path]
+    lappend out ".subckt lna [string trim $ports]"
+    foreach text $stages {
+        set inside 0
+        foreach line [split $text "\n"] {
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+                set inside 1
+                lappend out "" "* $name"
+                continue
+            }
+            if {[regexp -nocase {^\.ends} $line]} {
+                set inside 0
+                continue
+            }
+            if {$inside && [string trim $line] ne ""} {
+                lappend out $line
+            }
+        }
+    }
+    lappend out ".ends lna"
+    return [join $out "\n"]
+}

@@ -8,12 +8,16 @@ namespace eval ::fan::benches {
     variable decade       100             ;# points a decade
     variable boltzmann    1.380649e-23    ;# J/K
     variable t0           290.0           ;# K, whatever the simulation temperature
-    variable tone_ghz     4.0
+    # Tones at 4.00 and 4.02 GHz and their products lie on a 20 MHz grid,
+    # so a window of 50 ns holds whole cycles of each; about the centre of
+    # 4.0 GHz they would need 100 ns, which the extracted netlist cannot
+    # afford at every corner.
+    variable tone_ghz     4.01
     variable spacing_ghz  0.02
     variable levels_dbm   {-40 -35}
     variable step         10p
     variable settle_ns    10.0
-    variable stop_ns      110.0
+    variable stop_ns      60.0
     variable decks        {sp lna_sp.sp  noise lna_noise.sp  ip3 lna_ip3.sp}
 }
 
@@ -70,6 +74,9 @@ proc ::fan::benches::sp_deck {design} {
         "* port" \
         "vsrc   src    0      dc 0 ac 1" \
         "rsrc   src    RFIN   [number [dict get $design rs]]" \
+        "" \
+        "* KLU runs the extracted netlist in half the time; .noise refuses it" \
+        ".option klu" \
         "" \
         ".control" \
         "* high-gain step over the band" \
@@ -191,6 +198,9 @@ proc ::fan::benches::ip3_deck {design} {
         "vtone1 src    mid    dc 0 sin(0 $amplitude [number $f1]g)" \
         "vtone2 mid    0      dc 0 sin(0 $amplitude [number $f2]g)" \
         "rsrc   src    RFIN   [number $rs]" \
+        "" \
+        "* KLU runs the extracted netlist in half the time" \
+        ".option klu" \
         "" \
         ".control"]
     set index 0

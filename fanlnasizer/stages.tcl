@@ -866,6 +866,9 @@ proc ::fan::place::run {args} {
     if {[llength $chosen] == [llength $cells]} {
         set result [::fan::assemble::lna $results [dict get $options gds]]
         ::fan::write [file join [dict get $options out] lna.place] [dict get $result place]
+        ::fan::write [file join [dict get $options sch] lna_klayout.spice] \
+            [::fan::assemble::klayout_netlist [file join [dict get $options sch] lna.spice] \
+                [lmap cell $cells {dict get $results $cell klayout}]]
         puts [format "fanlnasizer place: lna          %.1f x %.1f um, %.0f um2" \
             [dict get $result width] [dict get $result height] [dict get $result area]]
     }

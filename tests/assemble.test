@@ -180,4 +180,32 @@ test inst-short {a short inst record fails} -body {
     list $status [string match "*inst needs a cell, a GDS, x, y, a rotation and a mirror flag*" $output]
 } -result {1 1}
 
+# ----------------------------------------------------------------------------
+#  KLayout netlist of lna
+# ----------------------------------------------------------------------------
+
+test klayout-netlist {the KLayout netlist of lna holds the LNA's ports, every device of its netlist and one isolbox for each NMOS tile} -body {
+    set text [::fan::assemble::klayout_netlist [file join $::test_root sch lna.spice] \
+        [lmap cell $::fan::stages::cells {dict get $::stage_results $cell klayout}]]
+    set devices 0
+    set isolboxes 0
+    foreach line [split $text "\n"] {
+        if {[regexp {^DISO_} $line]} {
+            incr isolboxes
+        } elseif {[regexp {^[MRC]\S+\s} $line]} {
+            incr devices
+        }
+    }
+    set schematic [llength [regexp -all -inline -line {^X\S+} [::fan::read_file [file join $::test_root sch lna.spice]]]]
+    list [regexp -line -inline {^\.subckt .*$} $text] [expr {$devices == $schematic}] $isolboxes
+} -result {{{.subckt lna RFIN RFOUT EN PD GAIN VDD VSS}} 1 14}
+
+test klayout-netlist-missing {a missing LNA netlist fails} -body {
+    ::fan::assemble::klayout_netlist [file join $::cases no_such.spice] {}
+} -returnCodes error -match glob -result {*no_such.spice: cannot read the LNA netlist}
+
+test klayout-netlist-no-subckt {an LNA netlist without .subckt lna fails} -body {
+    ::fan::assemble::klayout_netlist [file join $::cases stages_bus.spice] {}
+} -returnCodes error -match glob -result {*stages_bus.spice: no .subckt lna}
+
 cleanupTests
