@@ -136,8 +136,8 @@ stage sources reach the trunk through one Metal2 stub and one via each
 5 Checks
 ========
 
-The run of ``signoff run signoff/lna.toml`` on the netlists of section 1
-gave the results below. The KLayout counts are those of the kit's
+The run of ``signoff run signoff/lna.toml`` on the netlists of section 1,
+in the same CI run as section 8, gave the results below. The KLayout counts are those of the kit's
 run_lvs.py after its merging of parallel and series devices, isolboxes
 included; for lna, layout/lvs_klayout.sh reports the match of the netlist
 that ``fanlnasizer place`` writes from the stage cells' KLayout netlists
@@ -293,12 +293,17 @@ RFIN are as above, and Y, S, PGA and PGB carry 52.3, 33.9, 58.1 and
 56.9 fF. With X on a trunk, as first drawn, lna_input carried 112.4 fF on
 X and 87.2 fF on RFIN.
 
+A trial with a trunk pitch of 2.4 um instead of 1.6 um raised S to
+124.6 fF and Y to 91.9 fF, because the cells grow wider: the inner nets
+are long, not crowded.
+
 8 Rows after extraction
 =======================
 
 ``signoff run signoff/lna.toml`` held every row to Magic's extraction of
-lna (capacitance only). The worst figure of each binding row is listed
-below beside the plain schematic's and the budgeted schematic's
+lna (capacitance only), in the CI run of ``.ci/run`` on a clean clone of
+commit d748ebb. The worst figure of each binding row is listed below
+beside the plain schematic's and the budgeted schematic's
 (``make budgeted``); the schematic figures are those of Sizing studies of
 the LNA, section 7.
 
@@ -311,7 +316,7 @@ s11           -10 dB      -10.48 ss_hot  -13.02 ff_cold   -10.87 ss_hot    met
 gain          14 dB       8.50 ss_hot    15.88 ss_hot     14.28 ss_hot     missed
 nf            4.5 dB      10.91 ss_hot   9.33 ss_hot      9.91 ss_hot      missed
 idd           8 mA        7.90 ff_hot    7.72 ff_hot      7.72 ff_hot      met
-iip3          -10 dBm     -3.02 ss_cold  -7.40 ss_cold    -6.97 ss_cold    met
+iip3          -10 dBm     -3.07 ss_cold  -7.40 ss_cold    -6.97 ss_cold    met
 ibody         1 uA        0.74 ff_hot    0.48 ff_hot      0.48 ff_hot      met
 gain_low      4 to 10 dB  2.05 ss_hot    5.03 ss_hot      4.32 ss_hot      missed
 s11_low       -10 dB      -9.90 ss_hot   -13.66 ss_hot    -10.53 ss_hot    missed
@@ -325,14 +330,15 @@ at tt (sample 26 of 40 for both), with a spread of 0.23 dB in gain and
 0.08 dB in NF. NF at tt is 8.83 dB after extraction against 7.41 dB on
 the plain schematic. The inner nets S, Y, Z and RFOUT cost the gain rows
 and peaking: they carry 4 to 9 times the 10 to 15 fF with which the gain
-held at ss_hot on the budgeted schematic. IIP3 is 4.4 dB higher after
+held at ss_hot on the budgeted schematic. IIP3 is 4.3 dB higher after
 extraction at ss_cold, where the extracted gain, the least over the band,
 is 11.76 dB.
 
 The extracted runs cost more than the schematic's, because Magic extracts
 each finger as a device (430 MOS against 95) and adds 3000 capacitors. An
-sp run took 6.6 s of a core and an ip3 run about 150 s, so the sp and ip3
-decks run with KLU, which halved both with the same figures (the .noise
+sp run took 6.6 s of a core and an ip3 run, two transients of 110 ns,
+about 300 s, so the sp and ip3 decks run with KLU, which halved both with
+the same figures (the .noise
 analysis of ngspice 45 refuses KLU), and the ip3 tones moved to 4.00 and
 4.02 GHz, which a 50 ns window holds in whole cycles. On the extracted
 netlist at tt, IIP3 was -1.84 dBm with the 50 ns window against -1.90 dBm
@@ -345,24 +351,51 @@ with the 100 ns window of tones at 3.99 and 4.01 GHz, and -4.62 against
 The lna cell is extracted with capacitance only. A trial with
 ``parasitics = "rc"`` in a copy of signoff/lna.toml gave a netlist with
 4642 wire resistors, on which the dc bench at tt drew 3.51 mA against
-6.93 mA on the extraction without them (and on the schematic), with no
-body forward biased (ibody 2e-05 uA). The effective resistance of the
-wire resistors from the VSSS port to the farthest piece of the net
-reached 74 ohm, and in lna_c2 alone the VDD and VSS nets reached 48 and
-273 ohm from their ports. The supplies
-reach each stage source through a 0.3 um Metal2 stub, one via and a
-0.8 um trunk, so the supply wiring of the stage cells, and not only the
-channel's rails, must be widened before resistance extraction can stand
-for the rows. With resistance the 54 sp runs of a sign-off, eight at a
-time, also took about 55 s of a core each against 16 s without it, which
-the CI budget cannot carry over every corner and sample. The rows on an extraction with
-wire resistance are therefore not judged yet.
+6.93 mA on the extraction without them (and on the schematic). In that
+netlist the wire resistance from the VSSS label to the sources of B's
+fingers is 61 to 62 ohm, which at the stage currents of a few mA moves
+the sources by tens of millivolts or more. Magic's rules give 0.088 ohm a
+square for Metal2 to Metal5, 0.11 ohm for Metal1 and 9 ohm for each via,
+and the path is made as follows.
+
+=====================================================  ==========
+Part of the path from a tile's source to the footer    Ohm, about
+=====================================================  ==========
+Metal1 rail under the tile, 0.5 um by 10 um            2
+one Via1 and one Via2 at the ends of the stub          18
+Metal2 stub, 0.3 um wide, about 25 um                  7
+VSSS trunk of lna_input, 0.8 um wide, about 150 um     17
+Metal4 rail of the channel, 3 um wide, about 300 um    9
+=====================================================  ==========
+
+The middle node of the footer stack (NFT, between MFT1 and MFT2 in
+lna_bias) carries the same current on the same narrow wiring. A second
+trial drew VDD, VSS and VSSS on 2 um trunks, with a 0.5 um stub and two
+vias at each end of every stage source, and drew 3.86 mA with
+resistance. Shorting the wire resistors of one net family at a time in
+that netlist located the rest of the loss: with every resistor shorted
+the current was 6.94 mA, with those of VDD, VSS and VSSS 5.38 mA, and with
+NFT's as well 6.73 mA. Drawing NFT in the same way raised the current with
+resistance only to 4.43 mA. Both trials passed DRC and both LVS, but the
+wider cells added 5 to 7 fF to S, Y and Z, so neither was kept. The
+footer and the stage sources need a power layout of their own (straps
+over the tiles and a via on each source strip) before an extraction with
+wire resistance can stand for the rows.
+
+With resistance the 54 sp runs of a sign-off, eight at a time, also took
+about 55 s of a core each against 16 s without it, which the CI budget
+cannot carry over every corner and sample. The rows on an extraction with
+wire resistance are therefore not judged yet. Other pieces of the supply
+nets lie further from their labels (up to 84 ohm on VDD and 74 ohm on
+VSSS), but those are gates of dummies and body taps, which carry no
+current.
 
 10 Not built
 ============
 
-The supply grid and the wider supply wiring of section 9 are not drawn,
-and the current density of the trunks has not been judged. The inner nets
+The supply grid and the power layout of the footer and the stage sources
+(section 9) are not drawn, and the current density of the trunks has not
+been judged. The inner nets
 are far over their budgets (section 7), and a floorplan that brings the
 C path and the output stage to the drains of A and B, rather than a
 channel between separate cells, is not drawn. The area is not compacted

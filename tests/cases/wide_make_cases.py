@@ -11,14 +11,8 @@
 import os
 import sys
 
-import klayout.db as db
-
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "layout"))
-import lyp  # noqa: E402
-
-GRID = 0.005
-
-LAYERS = lyp.layers(lyp.default_path())
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import layout_make_cases  # noqa: E402
 
 # narrow neighbour of each layer, at its minimum width or above it
 NARROW = {
@@ -31,20 +25,7 @@ NARROW = {
 }
 
 
-class Case:
-    def __init__(self, name):
-        self.name = name
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
-
-    def box(self, layer, x1, y1, x2, y2):
-        for value in (x1, y1, x2, y2):
-            if abs(value / GRID - round(value / GRID)) > 1e-6:
-                raise ValueError("%s: %g is off the 5 nm grid" % (self.name, value))
-        index = self.layout.layer(*LAYERS[layer])
-        self.top.shapes(index).insert(db.DBox(x1, y1, x2, y2))
-
+class Case(layout_make_cases.Case):
     def write(self, folder):
         self.layout.write(os.path.join(folder, "wide_%s.gds" % self.name))
 
