@@ -90,6 +90,7 @@ proc ::fan::assemble::lna {results gds_folder} {
         }
     }
     set ::fan::place::records {}
+    set records_inst {}
 
     # signal row, each cell mirrored about its top edge onto y = 0
     set cursor 0.0
@@ -114,7 +115,7 @@ proc ::fan::assemble::lna {results gds_folder} {
                 lappend risers [list $net $x $width 0.0 row]
                 lappend row_nets $net
             } else {
-                lappend extra_pins [list $net $layer $x $y]
+                lappend extra_pins [list $net $layer $x $y $cell]
             }
         }
         set cursor [expr {$cursor + ($right - $left) + $cell_gap}]
@@ -142,6 +143,12 @@ proc ::fan::assemble::lna {results gds_folder} {
     # bias cell under the channel, shifted right until no riser of it
     # comes near a riser of the row on the same heights
     lassign [dict get $results $below outline] left bottom right top
+    foreach pin $bias_pins {
+        lassign $pin net layer px py
+        if {$layer ne "Metal3" || abs($py - $top) > 1e-6} {
+            error "lna_$below leaves $net inside the cell, not on Metal3 at its edge"
+        }
+    }
     set dy [expr {$channel_bottom - $top}]
     set row_spans [lmap riser $risers {
         lassign $riser net x width
@@ -176,9 +183,6 @@ proc ::fan::assemble::lna {results gds_folder} {
     lappend parts [list lna_$below [expr {($right - $left) * ($top - $bottom)}]]
     foreach pin $bias_pins {
         lassign $pin net layer px py width
-        if {$layer ne "Metal3" || abs($py - $top) > 1e-6} {
-            error "lna_$below leaves $net inside the cell, not on Metal3 at its edge"
-        }
         lappend risers [list $net [expr {$px + $dx}] $width $channel_bottom bias]
     }
     set bias_right [expr {$right + $dx}]
@@ -217,9 +221,9 @@ proc ::fan::assemble::lna {results gds_folder} {
         }
     }
     foreach pin $extra_pins {
-        lassign $pin net layer x y
+        lassign $pin net layer x y cell
         if {$net ni $pins} {
-            error "lna_[lindex $row 0] leaves $net on $layer, which is no pin of lna"
+            error "lna_$cell leaves $net on $layer, which is no pin of lna"
         }
         ::fan::place::port $layer $x $y $net
     }

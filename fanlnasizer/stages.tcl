@@ -471,7 +471,7 @@ proc ::fan::stages::draw_bank {devices ports x y} {
 # cell that holds the input array, the array's gate net runs on a bus left
 # of the ladder instead of a trunk, with its capacitors in a block beyond
 # it.  Returns a dict of place, klayout, area, the device counts, the
-# outline and the ports as {net layer x y}.
+# outline and the ports as {net layer x y width}.
 proc ::fan::stages::cell {path} {
     variable ring_gap
     variable ring_width
@@ -707,21 +707,16 @@ proc ::fan::stages::draw_block {caps count bus_x centre trunk} {
     set rows [expr {[llength $caps] > 1 ? 2 : 1}]
     set columns [expr {([llength $caps] + $rows - 1) / $rows}]
 
-    # column widths and row heights
+    # column widths, row heights and each row's shortest capacitor
     set widths [lrepeat $columns 0.0]
     set heights [lrepeat $rows 0.0]
+    set shortest [lrepeat $rows 1e9]
     set index 0
     foreach device $caps {
         set column [expr {$index / $rows}]
         set row [expr {$index % $rows}]
         lset widths $column [expr {max([lindex $widths $column], [dict get $device w])}]
         lset heights $row [expr {max([lindex $heights $row], [dict get $device l])}]
-        incr index
-    }
-    set shortest [lrepeat $rows 1e9]
-    set index 0
-    foreach device $caps {
-        set row [expr {$index % $rows}]
         lset shortest $row [expr {min([lindex $shortest $row], [dict get $device l])}]
         incr index
     }

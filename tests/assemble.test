@@ -175,6 +175,27 @@ test inst-missing-cell {an inst of a cell that its GDS does not hold fails} -bod
     list $status [string match "*holds no cell nokit_cell*" $output]
 } -result {1 1}
 
+test inst-garbled-gds {an inst of a file that is no GDS fails} -body {
+    lassign [place_case place_top_garbled] status output
+    list $status [string match "*cannot read tests/cases/place_sub.place*" $output]
+} -result {1 1}
+
+test lna-extra-pin {a pin off Metal3 that is no pin of lna fails, naming its cell} -body {
+    set changed $::stage_results
+    set pins [dict get $changed cpath pins]
+    lappend pins {SPARE Metal5 0.0 0.0 1.0}
+    dict set changed cpath pins $pins
+    ::fan::assemble::lna $changed build/gds
+} -returnCodes error -result {lna_cpath leaves SPARE on Metal5, which is no pin of lna}
+
+test lna-bias-inner-pin {a pin of the bias cell off its edge fails before the bias cell is placed} -body {
+    set changed $::stage_results
+    set pins [dict get $changed bias pins]
+    lset pins 0 3 [expr {[lindex $pins 0 3] - 5.0}]
+    dict set changed bias pins $pins
+    ::fan::assemble::lna $changed build/gds
+} -returnCodes error -match glob -result {lna_bias leaves * inside the cell, not on Metal3 at its edge}
+
 test inst-short {a short inst record fails} -body {
     lassign [place_case place_top_short] status output
     list $status [string match "*inst needs a cell, a GDS, x, y, a rotation and a mirror flag*" $output]

@@ -146,4 +146,5 @@ def main():
     print("wide_make_cases.py: %d cases in %s" % (len(cases) + 1, folder))
 
 
-main()
+if __name__ == "__main__":
+    main()
