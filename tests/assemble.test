@@ -38,6 +38,10 @@ test track-order {nets of the row alone first, then shared ones, then the bias c
     ::fan::assemble::track_order {Y VDD PD S} {PD VDD EN VSS}
 } -result {S Y PD VDD EN VSS}
 
+test track-order-inputs {the order does not follow the order of the inputs} -body {
+    ::fan::assemble::track_order {S VDD PD Y} {VSS EN VDD PD}
+} -result {S Y PD VDD EN VSS}
+
 test clash-at-space {risers exactly the riser space apart do not clash, in either order} -body {
     set one {0.0 0.4 -10.0 0.0}
     set two {1.0 0.4 -5.0 0.0}
