@@ -15,11 +15,12 @@ CELLS        := sfbb_inv
 
 NETLISTS     := $(foreach cell,$(CELLS),sch/$(cell).spice sch/$(cell)_klayout.spice)
 STAGES       := input cpath c2 output bias
-STAGE_CELLS  := $(STAGES:%=sch/lna_%.spice)
+STAGE_CELLS  := $(STAGES:%=sch/lna_%.spice) sch/lna_core.spice
 STAGE_VIEWS  := $(STAGES:%=build/layout/lna_%.place) $(STAGES:%=sch/lna_%_klayout.spice) build/layout/lna.place \
-                sch/lna_klayout.spice
-PLACEMENTS   := $(CELLS:%=build/layout/%.place) $(STAGES:%=build/layout/lna_%.place) build/layout/lna.place
-LAYOUTS      := $(CELLS:%=build/gds/%.gds) $(STAGES:%=build/gds/lna_%.gds) build/gds/lna.gds
+                sch/lna_klayout.spice build/layout/lna_core.place sch/lna_core_klayout.spice
+PLACEMENTS   := $(CELLS:%=build/layout/%.place) $(STAGES:%=build/layout/lna_%.place) build/layout/lna.place \
+                build/layout/lna_core.place
+LAYOUTS      := $(CELLS:%=build/gds/%.gds) $(STAGES:%=build/gds/lna_%.gds) build/gds/lna.gds build/gds/lna_core.gds
 
 .PHONY: all setup netlists layouts sim-tt tables divider check solve lvs-klayout crossings signoff test clean \
         nf-reference check-nf-rise study mc400 step check-rings layout-images budgeted parasitics \
@@ -156,7 +157,7 @@ parasitics-cells: layouts
 # ----------------------------------------------------------------------------
 
 lvs-klayout: netlists layouts
-	@for cell in $(CELLS) $(STAGES:%=lna_%) lna; do layout/lvs_klayout.sh $$cell || exit 1; done
+	@for cell in $(CELLS) $(STAGES:%=lna_%) lna lna_core; do layout/lvs_klayout.sh $$cell || exit 1; done
 
 # pictures of the input array and of the floorplan for doc/layout.rst,
 # outside CI

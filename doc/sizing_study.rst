@@ -113,20 +113,20 @@ worst corner of each row is given below (``specs/study/run.sh
 specs/study/second``). The faulted S11 is that of the same sizing with
 stage A halved (the half_width fault).
 
-======================  =======  =======  =====  =====  =======  ============  =============
-Scheme (sizing file)    S11      Gain     NF     Idd    IIP3     Source        S11, A
-                        (dB)     (dB)     (dB)   (mA)   (dBm)    margin (mV)   halved (dB)
-======================  =======  =======  =====  =====  =======  ============  =============
-rail sources            -8.69    4.41     11.79  5.40   -8.83    -323.6        -5.62
+========================  =======  =======  =====  =====  =======  ============  =============
+Scheme (sizing file)      S11      Gain     NF     Idd    IIP3     Source        S11, A
+                          (dB)     (dB)     (dB)   (mA)   (dBm)    margin (mV)   halved (dB)
+========================  =======  =======  =====  =====  =======  ============  =============
+rail sources              -8.69    4.41     11.79  5.40   -8.83    -323.6        -5.62
 (bias_sources)
-rail sources, 70 uA     -4.38    -10.01   18.62  1.30   -11.10   -140.3        -3.04
+rail sources, 70 uA       -4.38    -10.01   18.62  1.30   -11.10   -140.3        -3.04
 (bias_sources_saturated)
-regulated rail          -7.51    1.23     12.41  5.38   -7.56    -46.1         -5.21
+regulated rail            -7.51    1.23     12.41  5.38   -7.56    -46.1         -5.21
 (bias_regulated)
-split gates             -13.62   15.96    8.65   7.17   -8.47    261.9         -9.09
+split gates               -13.62   15.96    8.65   7.17   -8.47    261.9         -9.09
 (split_base)
-limit                   -10      14       4.5    8      -10      above 0       above -10
-======================  =======  =======  =====  =====  =======  ============  =============
+limit                     -10      14       4.5    8      -10      above 0       above -10
+========================  =======  =======  =====  =====  =======  ============  =============
 
 Both the rail sources and the regulated rail fail at ss_cold for the same
 reason: a device above the inverter takes headroom that the inverter needs
@@ -434,9 +434,10 @@ specs/lna.spec), and it stands in signoff/pending with its figure.
 specs/lna_sizes.spec now holds the design that ``fanlnasizer solve`` wrote
 from the budget of 7.1 (A 3.75, B 3, C1 0.75, L 0.75, C2 0.5 and D 3.5
 units, two inversions, RF 200 ohm, RD 550 ohm, CIN 6.5 pF, RG 30 ohm
-coupled through 1.5 pF, sink 26 and diode 2 fingers). Its figures on the
-budgeted schematic at every corner are given below (``make budgeted``,
-which CI runs, through ``fanlnasizer corners -schematic
+coupled through 1.5 pF, sink 26 and diode 2 fingers), with the step
+capacitors since reduced to 1.2 pF (section 12). Its figures with 1.5 pF
+on the budgeted schematic at every corner are given below (``make
+budgeted``, which CI runs, through ``fanlnasizer corners -schematic
 sch/lna_budgeted.spice``).
 
 ===============  =======  =======  =======  =======  =======  =======  =======
@@ -508,6 +509,7 @@ on-resistance of the switch (1/gds at the operating point), the loop gain
 of D (through RD at S) and of A (through RF at X) by the double injection
 of voltage and current at the break, and the step between the two gains
 at 4 GHz. Its table for the resized design is given below (``make step``).
+It was taken with 1.5 pF, which section 12 reduces to 1.2 pF.
 
 =========  ======  ================  ================  ================  ======  =======
 Corner     Switch  Loop of D, high   Loop of D, low    Loop of A, high   Step    Step by
@@ -692,3 +694,175 @@ ff_hot_wcs_1v0  5.10   0.49     0.17     150     -9.66    7.01     -9.16      1.
 sf_hot          7.49   0.078    0.68     169     -11.67   10.23    -11.09     3.48
 fs_hot          6.83   0.21     0.70     260     -11.23   9.41     -10.65     2.45
 ==============  =====  =======  =======  ======  =======  =======  =========  ========
+
+
+12 Gain-step capacitors and the band's budget
+=============================================
+
+12.1 Budget of the routing band
+-------------------------------
+
+In the RF core the stage outputs run as Metal3 lines along a routing band,
+about 2 um apart. That space gives about 19 aF/um of sidewall capacitance,
+so each pair of signal nets that share the band (S and Y, S and Z, Y and
+Z, S and RFOUT) carries a coupling budget of 1 fF, the figure of X to Y and
+X to S, which covers about 50 um of side-by-side run. The bottom plates of
+CGS and CGO lie on NGA and NGC, which follow S and RFOUT through the
+capacitors, so the wiring of those nets loads S and RFOUT as the plates
+do. NGA and NGC therefore carry wire budgets of their own. The budgeted
+schematic holds them as CWNGA and CWNGC beside the plates CPNGA and CPNGC,
+and ``fanlnasizer parasitics`` holds each of the two nets to its wiring and
+its plate. A gain step through a transmission gate draws neither net, and
+their budgets are then left out.
+
+The entries added to the budget of 7.1 are listed below, with the plates of
+the chosen capacitors of 12.3.
+
+==========  ============  =============  ===========
+Net         Wiring (fF)   Plates (fF)    Total (fF)
+==========  ============  =============  ===========
+NGA         5             9.5 (CGS)      14.5
+NGC         5             9.5 (CGO)      14.5
+S to Y      1             0              1
+S to Z      1             0              1
+Y to Z      1             0              1
+S to RFOUT  1             0              1
+==========  ============  =============  ===========
+
+The cost of each entry in gain at ss_hot is given below. Each figure is
+taken on a copy of the budgeted schematic of 12.3 without the six
+entries, with one of them put back (``fanlnasizer corners -schematic FILE
+-benches sp`` on the copies in build/study/step_caps/attribution, commit
+2334b1d with uncommitted changes).
+
+========================  ===========  ===========
+Budgeted schematic        Gain (dB)    Cost (dB)
+========================  ===========  ===========
+without the six entries   14.35        0
+S to Y                    14.34        0.01
+Y to Z                    14.31        0.04
+S to Z                    14.29        0.06
+S to RFOUT                14.25        0.10
+wiring of NGA and NGC     14.18        0.17
+all six entries           13.98        0.37
+========================  ===========  ===========
+
+The pairs across an inverting stage (S to Z across C2, S to RFOUT across
+D) and the wiring of NGA and NGC cost the most. The costs add up to
+within 0.01 dB of the whole, and the gain of the budgeted schematic at
+ss_hot falls below its row.
+
+12.2 Sweep of the capacitors
+----------------------------
+
+CGS and CGO each take cap_pf of the gain step. A smaller capacitor couples
+RG through a larger reactance, so both ends of the low step rise, and its
+plate on NGA and NGC shrinks. The sweep below was run by
+``specs/study/step_caps.sh`` on commit 2334b1d with uncommitted changes
+(the budget of 12.1 in specs/lna.spec). For each value it writes a copy of
+specs/lna_sizes.spec and runs the sp testbench at the seven corners on
+both schematics of that copy (``fanlnasizer corners -benches sp``), with
+its figures under build/study/step_caps. The low step's figure at a corner
+is the end of its in-band gain farther from the middle of the row's window
+(7 dB). Its least and largest figures over the corners, the worst S11 of
+the low step and the worst gain on the budgeted schematic, and the worst
+peaking and largest low step on the plain schematic are given below.
+
+======  =============  ==============  ==============  =============  ============  ==============
+cap_pf  Low step,      Low step,       S11, low        Gain,          Peaking,      Low step,
+(pF)    least (dB)     largest (dB)    (dB)            budgeted       plain (dB)    plain,
+                                                       (dB)                         largest (dB)
+======  =============  ==============  ==============  =============  ============  ==============
+0.3     11.05 ss_hot   16.05 ff_cold   -10.70 ss_hot   14.21 ss_hot   0.98 ss_hot   16.38 ff_cold
+0.4     9.73 ss_hot    14.61 ff_cold   -10.66 ss_hot   14.18 ss_hot   0.98 ss_hot   14.93 ff_cold
+0.5     8.79 ss_hot    13.46 ff_cold   -10.63 ss_hot   14.15 ss_hot   0.98 ss_hot   13.76 ff_cold
+0.6     4.91 ss_hot    12.55 ff_cold   -10.61 ss_hot   14.12 ss_hot   0.98 ss_hot   12.83 ff_cold
+0.7     4.71 ss_hot    11.80 ff_cold   -10.59 ss_hot   14.10 ss_hot   0.98 ss_hot   12.08 ff_cold
+0.8     4.57 ss_hot    11.20 ff_cold   -10.58 ss_hot   14.07 ss_hot   0.98 ss_hot   11.47 ff_cold
+0.9     4.47 ss_hot    10.71 ff_cold   -10.57 ss_hot   14.05 ss_hot   0.98 ss_hot   10.97 ff_cold
+1.0     4.40 ss_hot    10.31 ff_cold   -10.56 ss_hot   14.03 ss_hot   0.98 ss_hot   10.55 ff_cold
+1.1     4.35 ss_hot    9.97 ff_cold    -10.55 ss_hot   14.00 ss_hot   0.98 ss_hot   10.21 ff_cold
+1.2     4.31 ss_hot    9.69 ff_cold    -10.55 ss_hot   13.98 ss_hot   0.98 ss_hot   9.92 ff_cold
+1.3     4.28 ss_hot    9.45 ff_cold    -10.54 ss_hot   13.96 ss_hot   0.98 ss_hot   9.68 ff_cold
+1.4     4.26 ss_hot    9.25 ff_cold    -10.54 ss_hot   13.94 ss_hot   0.98 ss_hot   9.48 ff_cold
+1.5     4.24 ss_hot    9.08 ff_cold    -10.53 ss_hot   13.91 ss_hot   0.98 ss_hot   9.30 ff_cold
+1.6     4.22 ss_hot    8.93 ff_cold    -10.53 ss_hot   13.89 ss_hot   0.98 ss_hot   9.16 ff_cold
+1.7     4.21 ss_hot    8.81 ff_cold    -10.53 ss_hot   13.87 ss_hot   0.98 ss_hot   9.03 ff_cold
+1.8     4.20 ss_hot    8.70 ff_cold    -10.53 ss_hot   13.85 ss_hot   0.98 ss_hot   8.91 ff_cold
+1.9     4.19 ss_hot    8.60 ff_cold    -10.52 ss_hot   13.82 ss_hot   0.98 ss_hot   8.82 ff_cold
+2.0     4.19 ss_hot    8.52 ff_cold    -10.52 ss_hot   13.80 ss_hot   0.98 ss_hot   8.73 ff_cold
+======  =============  ==============  ==============  =============  ============  ==============
+
+Below 0.6 pF every corner's figure is the upper end of the low step, so
+even the least figure lies above the window.
+
+12.3 Chosen capacitors
+----------------------
+
+With the margin of 0.3 dB of specs/lna.spec the low step must lie between
+4.3 and 10 - 0.3 = 9.7 dB on the budgeted schematic. Its upper end at
+ff_cold passes 9.7 dB below 1.2 pF, and its lower end at ss_hot falls
+below 4.3 dB above 1.2 pF, so 1.2 pF is the least value on the 0.1 pF
+grid that the low step allows, and the only one that holds its window
+with the margin. At 1.1 pF the plain schematic's low step also leaves its
+row (10.21 dB at ff_cold). S11 of the low step keeps 0.55 dB of margin at
+ss_hot, and the plain schematic's peaking stays at 0.978 dB at ss_hot over
+the whole sweep (0.97724 dB at 0.3 pF, 0.97819 dB at 1.2 pF and 0.97826 dB
+at 1.5 pF). specs/lna_sizes.spec now holds 1.2 pF, each capacitor one
+cap_cmim of 28.29 um square.
+
+The gain of the budgeted schematic misses its row at every value from
+1.2 pF up, by 0.02 dB at 1.2 pF and 0.09 dB at 1.5 pF. It holds 14 dB by
+0.003 dB at 1.1 pF, and 14.2 dB (the row with its margin) only at 0.3 pF,
+where the low step lies far above its window. The miss is the cost of the
+budget of 12.1, which the capacitors cannot buy back within the window of
+the low step.
+
+12.4 Chosen design at every corner
+----------------------------------
+
+The figures of the chosen design on the budgeted schematic at every corner
+are given below (``make budgeted`` on commit 2334b1d with uncommitted
+changes).
+
+===============  =======  =======  =======  =======  =======  =======  =======
+Figure           tt       tt_cold  tt_hot   ss_cold  ss_hot   ff_cold  ff_hot
+===============  =======  =======  =======  =======  =======  =======  =======
+s11_db           -11.45   -11.47   -11.09   -11.64   -10.91   -11.11   -11.06
+gain_db          17.05    17.96    15.00    17.37    13.98    18.91    15.84
+peaking_db       0.93     0.89     1.06     1.23     1.47     0.57     0.70
+nf_db            7.91     6.71     9.71     6.82     9.96     6.50     9.51
+iip3_dbm         -5.24    -5.47    -4.46    -6.82    -5.04    -4.57    -4.15
+idd_ma           6.93     6.73     7.03     6.21     6.35     7.59     7.72
+ibody_ua         0.0006   3e-07    0.44     2e-07    0.39     3e-07    0.48
+src_margin_mv    245.9    255.3    227.7    219.8    192.4    286.2    262.6
+s11_low_db       -11.57   -11.71   -10.97   -11.66   -10.55   -11.52   -11.16
+gain_low_db      8.10     8.61     5.03     8.13     4.31     9.69     5.93
+===============  =======  =======  =======  =======  =======  =======  =======
+
+Rows s11, idd, iip3, ibody, src_margin, gain_low and s11_low hold at every
+corner on the budgeted schematic, and gain misses at ss_hot (13.98 dB).
+Peaking misses its 1 dB row at tt_hot, ss_cold and ss_hot (1.47 dB), within
+the 3 dB to which the solver holds the budgeted schematic, and NF misses at
+every corner. The supply current sits 0.28 mA inside its row at ff_hot,
+0.02 mA short of its margin, as in 7.3.
+
+The same design on the plain schematic is given below (``fanlnasizer
+corners`` on commit 2334b1d with uncommitted changes). The dc figures are
+those of the budgeted table.
+
+===============  =======  =======  =======  =======  =======  =======  =======
+Figure           tt       tt_cold  tt_hot   ss_cold  ss_hot   ff_cold  ff_hot
+===============  =======  =======  =======  =======  =======  =======  =======
+s11_db           -13.99   -13.81   -13.87   -14.28   -13.79   -13.02   -13.62
+gain_db          18.56    19.41    16.65    19.01    15.88    20.13    17.25
+peaking_db       0.61     0.59     0.69     0.84     0.98     0.36     0.44
+nf_db            7.41     6.26     9.13     6.33     9.33     6.09     8.98
+iip3_dbm         -5.68    -5.86    -5.04    -7.39    -5.84    -4.79    -4.54
+s11_low_db       -14.72   -14.69   -14.16   -14.98   -13.68   -13.92   -14.18
+gain_low_db      8.37     8.87     5.72     8.42     5.09     9.92     8.15
+===============  =======  =======  =======  =======  =======  =======  =======
+
+Every row but NF holds at every corner on the plain schematic. Peaking
+sits 0.02 dB inside its row at ss_hot and the low step 0.08 dB inside at
+ff_cold, both nearer than their margins.

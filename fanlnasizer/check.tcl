@@ -28,7 +28,7 @@ namespace eval ::fan::check {
     variable divider_range {1.0 10.0}
 
     # signal nets that the layout budget may name
-    variable budget_nets {RFIN X Y Z S RFOUT PGA PGB PGC1 PGL PGC2 PGD}
+    variable budget_nets {RFIN X Y Z S RFOUT PGA PGB PGC1 PGL PGC2 PGD NGA NGC}
 }
 
 # Reads the targets and the limits they point to, and stops at the first

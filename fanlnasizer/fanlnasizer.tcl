@@ -20,10 +20,11 @@ namespace eval ::fan {
         nfrise  "nfrise ?-netlist FILE? ?-reference FILE? ?-record 0|1?  NF at tt against the unfaulted design"
         place   "place ?-cells LIST? ?-sch DIR? ?-out DIR? ?-gds DIR?  placement of the stage cells and of lna"
         parasitics "parasitics ?-netlists LIST? ?-sizes FILE? ?-partial 0|1? ?-out FILE?   extracted capacitance of every net against the layout budget"
+        floorplan "floorplan ?-sizes FILE? ?-orders LIST? ?-out FILE?   estimated capacitance of the RF core for each array order"
     }
 }
 
-foreach part {spec kit limits jobs cell netlist place stages assemble tables divider check report lna lna_bias benches corners solve solve_linear solve_bias solve_model solve_search solve_refine probe nfrise step mismatch parasitics} {
+foreach part {spec kit limits jobs cell netlist place stages core core_rows core_blocks assemble tables divider check report lna lna_bias benches corners solve solve_linear solve_bias solve_model solve_search solve_refine probe nfrise step mismatch parasitics floorplan} {
     source [file join $::fan::home $part.tcl]
 }
 

@@ -120,6 +120,61 @@ proc ::fan::kit::layer_cap {layer {path ""}} {
     return $result
 }
 
+# Sidewall capacitance of a metal layer to a line beside it as {cap offset},
+# in aF/um and um, from the typical style of the same rules.  Magic divides
+# cap by the space plus offset, and an offset left out is zero.
+proc ::fan::kit::layer_sidewall {layer {path ""}} {
+    variable read_sidewalls
+    if {$path eq ""} {
+        set path [file join [root] ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
+    }
+    if {[info exists read_sidewalls] && [dict exists $read_sidewalls $path $layer]} {
+        return [dict get $read_sidewalls $path $layer]
+    }
+    if {![regexp {^metal[1-7]$} $layer]} {
+        error "no wiring layer '$layer', expected metal1 to metal7"
+    }
+    if {![file readable $path]} {
+        error "cannot read the kit's extraction rules at $path"
+    }
+    set variant ""
+    set result ""
+    set number 0
+    foreach line [split [::fan::read_file $path] "\n"] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "variants"} {
+            set variant [join [lrange $words 1 end]]
+            continue
+        }
+        if {$variant ne "()" || [lindex $words 0] ne "defaultsidewall" || [llength $words] ni {4 5}} {
+            continue
+        }
+        lassign $words key kind name cap offset
+        if {$kind ne "all[string map {metal m} $layer]" || $name ne $layer} {
+            continue
+        }
+        if {$offset eq ""} {
+            set offset 0.0
+        }
+        if {![::fan::is_number $cap] || $cap <= 0} {
+            error "$path:$number: garbled defaultsidewall of $layer, '$cap'"
+        }
+        if {![::fan::is_number $offset]} {
+            error "$path:$number: garbled defaultsidewall offset of $layer, '$offset'"
+        }
+        if {$result ne ""} {
+            error "$path:$number: defaultsidewall of $layer given twice in the typical style"
+        }
+        set result [list $cap $offset]
+    }
+    if {$result eq ""} {
+        error "$path: no typical defaultsidewall of $layer"
+    }
+    dict set read_sidewalls $path $layer $result
+    return $result
+}
+
 # Metal5 that the cap_cmim PCell draws around the MIM layer, um, from the
 # kit's PCell technology file.
 proc ::fan::kit::mim_surround {{path ""}} {

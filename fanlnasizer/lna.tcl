@@ -103,6 +103,7 @@ namespace eval ::fan::lna {
         cpath    "C path of the LNA, schematic"
         c2       "stage C2 of the LNA, schematic"
         output   "output stage and gain step of the LNA, schematic"
+        core     "RF core of the LNA, schematic"
         follower "follower C path of the LNA, schematic"
         bias     "bias, footer and control of the LNA, schematic"
     }
@@ -470,6 +471,9 @@ proc ::fan::lna::signal_nets {design} {
             lappend nets PG[string toupper $stage]
         }
     }
+    if {[dict get $design gain_step switch] eq "coupled"} {
+        lappend nets NGA NGC
+    }
     return $nets
 }
 
@@ -499,8 +503,8 @@ proc ::fan::lna::plates {design} {
 # The layout budget of a design in fF: wire, the wiring of each net to
 # VSS, plate, the bottom plates of the cap_cmim on signal nets, and
 # coupling between pairs of nets as A:B.  A net of the budget that this
-# form of the C path does not draw (Z of a C path of one inversion) has no
-# wire, so its budget is left out.
+# design does not draw (Z of a C path of one inversion, NGA and NGC of the
+# transmission-gate step) has no wire, so its budget is left out.
 proc ::fan::lna::budget {design} {
     set checked [::fan::check::targets [dict get $design targets]]
     lassign [::fan::check::budget $checked] wire coupling
@@ -630,9 +634,31 @@ proc ::fan::lna::cell_of {name} {
     return bias
 }
 
-# Device lines of the flat netlist grouped by stage cell, with each cell's
-# ports: the nets it shares with another cell or with the ports of lna.
-proc ::fan::lna::partition {design text} {
+# The RF core or the periphery for an instance: every device with a drain
+# or gate on a signal node (the stages with their dummies, RF, RD, the gain
+# step with its hold resistors), every capacitor with a plate on one, the
+# gate bias resistors of the PMOS and the footer under the NMOS row.
+proc ::fan::lna::core_of {name} {
+    set name [string toupper [string trimleft $name X]]
+    foreach pattern {
+        {^M[NP](A|B|C1|L|C2|D)(_\w+)?$}
+        {^(RF|RD|RG|RHB|RHC|CIN|CGS|CGO)\d+$}
+        {^MSWG$}
+        {^RPG(A|B|C1|L|C2|D)\d+$}
+        {^CC(A|B|C1|L|C2|D)\d+$}
+        {^MFT[12]$}
+    } {
+        if {[regexp $pattern $name]} {
+            return core
+        }
+    }
+    return periphery
+}
+
+# Device lines of the flat netlist grouped by the cell that classify names
+# for each instance, with each cell's ports: the nets it shares with
+# another cell or with the ports of lna.
+proc ::fan::lna::partition {design text {classify ::fan::lna::cell_of}} {
     set ports {RFIN RFOUT EN PD GAIN VDD VSS}
     set cells [dict create]
     set users [dict create]
@@ -640,7 +666,7 @@ proc ::fan::lna::partition {design text} {
         if {![regexp {^(X\S+)\s} $line -> name]} {
             continue
         }
-        set cell [cell_of $name]
+        set cell [{*}$classify $name]
         dict lappend cells $cell $line
         set words [regexp -all -inline {\S+} $line]
         foreach word [lrange $words 1 end] {
@@ -715,5 +741,9 @@ proc ::fan::lna::run {args} {
             ::fan::write $cell_path [cell_netlist $design $cell [dict get $parts ports] [dict get $parts lines]]
             puts "fanlnasizer netlist: wrote $cell_path"
         }
+        set parts [dict get [partition $design $text ::fan::lna::core_of] core]
+        set cell_path [file join $folder lna_core.spice]
+        ::fan::write $cell_path [cell_netlist $design core [dict get $parts ports] [dict get $parts lines]]
+        puts "fanlnasizer netlist: wrote $cell_path"
     }
 }

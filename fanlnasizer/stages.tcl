@@ -857,6 +857,17 @@ proc ::fan::place::run {args} {
             [dict get $result width] [dict get $result height] [dict get $result area]]
     }
 
+    # the RF core beside the stage cells
+    if {[dict get $options cells] eq ""} {
+        set path [file join [dict get $options sch] lna_core.spice]
+        set result [::fan::core::cell $path [::fan::core::choose $path specs/lna_sizes.spec]]
+        ::fan::write [file join [dict get $options out] lna_core.place] [dict get $result place]
+        ::fan::write [file join [dict get $options sch] lna_core_klayout.spice] [dict get $result klayout]
+        puts [format "fanlnasizer place: lna_core    %3d devices, array %s, %2d isolboxes, %.1f x %.1f um, %.0f um2" \
+            [dict get $result devices] [dict get $result order] [dict get $result isolboxes] \
+            [dict get $result width] [dict get $result height] [dict get $result area]]
+    }
+
     # the whole LNA, once every stage cell is placed
     if {[llength $chosen] == [llength $cells]} {
         set result [::fan::assemble::lna $results [dict get $options gds]]

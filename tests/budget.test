@@ -150,6 +150,69 @@ test entry-absent-net {a C path of one inversion draws no Z, PGL or PGC2, so the
         [dict exists $wire X]
 } -result {0 0 0 1 1}
 
+# A copy of the targets with one text replaced, and a copy of the sizing
+# that points to it.
+proc targets_edit {name old new} {
+    set text [text_of specs/lna.spec]
+    if {[string first $old $text] < 0} {
+        error "no '$old' in specs/lna.spec"
+    }
+    set path [file join [scratch budget_targets_$name] lna.spec]
+    ::fan::write $path [string map [list $old $new] $text]
+    return $path
+}
+
+proc sizes_for {targets} {
+    set path [file join [file dirname $targets] lna_sizes.spec]
+    regsub -line {^targets\s.*$} [text_of specs/lna_sizes.spec] "targets    $targets" text
+    ::fan::write $path $text
+    return $path
+}
+
+test entry-gate-nets {the coupled step keeps the wire budgets of NGA and NGC beside their plates} -body {
+    set design [::fan::lna::design specs/lna_sizes.spec]
+    set budget [::fan::lna::budget $design]
+    list [lrange [::fan::lna::signal_nets $design] end-1 end] [dict get $budget wire NGA] \
+        [dict get $budget wire NGC] [dict exists $budget plate NGA] [dict exists $budget plate NGC]
+} -result {{NGA NGC} 5.0 5.0 1 1}
+
+test entry-gate-tgate {a transmission-gate step draws no NGA or NGC, so their budgets are left out} -body {
+    set design [::fan::lna::design specs/study/first/attempt_5.spec]
+    set named [dict get [::fan::check::targets [dict get $design targets]] params budget]
+    set budget [::fan::lna::budget $design]
+    list [dict get $design gain_step switch] [dict exists $named NGA] [dict exists $named NGC] \
+        [dict exists $budget wire NGA] [dict exists $budget wire NGC] [dict exists $budget plate NGA] \
+        [lsearch -all -inline -regexp [::fan::lna::budget_lines $design] {NG[ABC]}]
+} -result {tgate 1 1 0 0 0 {}}
+
+test entry-band-reversed {the pairs of the band written the other way round are kept and drawn} -body {
+    set targets [targets_edit reversed {S:Y 1.0   S:Z 1.0   Y:Z 1.0   S:RFOUT 1.0} \
+        {Y:S 1.0   Z:S 1.0   Z:Y 1.0   RFOUT:S 1.0}]
+    set design [::fan::lna::design [sizes_for $targets]]
+    set drawn {}
+    foreach line [::fan::lna::budget_lines $design] {
+        if {[regexp {^CK\S+\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> first second value]} {
+            lappend drawn $first:$second $value
+        }
+    }
+    list [dict get [::fan::lna::budget $design] coupling] $drawn
+} -result {{X:Y 1.0 X:S 1.0 Y:S 1.0 Z:S 1.0 Z:Y 1.0 RFOUT:S 1.0} {X:Y 1f X:S 1f Y:S 1f Z:S 1f Z:Y 1f RFOUT:S 1f}}
+
+test entry-band-repeat {each pair of the band given both ways stops, in either order} -body {
+    set messages {}
+    foreach pair {S:Y S:Z Y:Z S:RFOUT} {
+        lassign [split $pair :] first second
+        set path [targets_edit repeat_$first$second "$pair 1.0" "$pair 1.0   $second:$first 1.0"]
+        catch {::fan::check::targets $path} message
+        regsub {^.*lna\.spec:\d+: } $message {} message
+        lappend messages $message
+    }
+    set path [targets_edit repeat_first {S:Y 1.0} {Y:S 1.0   S:Y 1.0}]
+    catch {::fan::check::targets $path} message
+    regsub {^.*lna\.spec:\d+: } $message {} message
+    lappend messages $message
+} -result {{'coupling Y:S' repeats 'S:Y'} {'coupling Z:S' repeats 'S:Z'} {'coupling Z:Y' repeats 'Y:Z'} {'coupling RFOUT:S' repeats 'S:RFOUT'} {'coupling S:Y' repeats 'Y:S'}}
+
 # ----------------------------------------------------------------------------
 #  Budgeted schematic
 # ----------------------------------------------------------------------------
@@ -208,6 +271,39 @@ test budgeted-values {every budget, coupling and plate stands in the budgeted sc
     }
     list [llength $bad] [expr {[dict size $found] == [dict size $expected]}]
 } -result {0 1}
+
+test budgeted-band {the budgeted schematic carries the wiring of NGA and NGC and the couplings of the band} -body {
+    set found {}
+    foreach line [split [text_of [budgeted]] "\n"] {
+        if {[regexp {^(CWNG[AC]|CKSY|CKSZ|CKYZ|CKSRFOUT)\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> name first second value]} {
+            lappend found [list $name $first $second $value]
+        }
+    }
+    set found
+} -result {{CWNGA NGA VSS 5f} {CWNGC NGC VSS 5f} {CKSY S Y 1f} {CKSZ S Z 1f} {CKYZ Y Z 1f} {CKSRFOUT S RFOUT 1f}}
+
+# An extraction that holds only NGA, NGC and S, read against the budget of
+# the committed sizing: each gate net is held to its wiring and its plate.
+test parasitics-gate-nets {the parasitic report holds NGA and NGC to their wiring and plates} -body {
+    set path [file join [scratch budget_parasitics] lna.spice]
+    ::fan::write $path [join {
+        ".subckt lna NGA NGC S VSS"
+        "C1 NGA VSS 20f"
+        "C2 NGA S 1f"
+        "C3 NGC VSS 10f"
+        ".ends lna"
+    } "\n"]
+    set budget [::fan::lna::budget [::fan::lna::design specs/lna_sizes.spec]]
+    set result {}
+    foreach row [::fan::parasitics::held [::fan::parasitics::read_netlists $path] $budget] {
+        lassign $row name figure limit state
+        if {$name in {NGA NGC}} {
+            set expected [expr {[dict get $budget wire $name] + [dict get $budget plate $name]}]
+            lappend result $name [format %.2f $figure] [near $limit $expected 1e-9] $state
+        }
+    }
+    set result
+} -result {NGA 21.00 agree over NGC 10.00 agree within}
 
 test budgeted-option {a budget option other than 0 or 1 stops} -body {
     run_tool netlist -budget 2 -netlist [scratch budget_option]/lna.spice

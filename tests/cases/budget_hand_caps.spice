@@ -6,7 +6,7 @@
 * side grown by 0.6 um each way), to be put before the .ends of the plain
 * schematic.  It must be written again when either file changes.
 
-* bottom plates: CIN 4 x 1.625 pF, couplings 0.5 pF a unit, steps 1.5 pF
+* bottom plates: CIN 4 x 1.625 pF, couplings 0.5 pF a unit, steps 1.2 pF
 CHRFIN   RFIN   VSS    48.3f
 CHPGA    PGA    VSS    13.6f
 CHPGB    PGB    VSS    11.3f
@@ -14,8 +14,8 @@ CHPGC1   PGC1   VSS    3.9f
 CHPGL    PGL    VSS    3.9f
 CHPGC2   PGC2   VSS    3.0f
 CHPGD    PGD    VSS    12.8f
-CHNGA    NGA    VSS    11.3f
-CHNGC    NGC    VSS    11.3f
+CHNGA    NGA    VSS    9.45f
+CHNGC    NGC    VSS    9.45f
 
 * wiring
 CWRFIN   RFIN   VSS    15f
@@ -30,5 +30,11 @@ CWPGC1   PGC1   VSS    5f
 CWPGL    PGL    VSS    5f
 CWPGC2   PGC2   VSS    5f
 CWPGD    PGD    VSS    5f
+CWNGA    NGA    VSS    5f
+CWNGC    NGC    VSS    5f
 CKXY     X      Y      1f
 CKXS     X      S      1f
+CKSY     S      Y      1f
+CKSZ     S      Z      1f
+CKYZ     Y      Z      1f
+CKSRFOUT S      RFOUT  1f
