@@ -24,7 +24,7 @@ LAYOUTS      := $(CELLS:%=build/gds/%.gds) $(STAGES:%=build/gds/lna_%.gds) build
 
 .PHONY: all setup netlists layouts sim-tt tables divider check solve lvs-klayout crossings signoff test clean \
         nf-reference check-nf-rise study mc400 step check-rings layout-images budgeted parasitics \
-        parasitics-cells check-wide
+        parasitics-cells check-wide floorplan parasitics-core
 
 # ----------------------------------------------------------------------------
 #  Main job: build every cell and simulate it at tt
@@ -140,6 +140,17 @@ crossings: netlists layouts
 parasitics: layouts
 	signoff extract signoff/lna.toml lna
 	$(TOOL) parasitics -netlists build/extracted/lna.spice
+
+# floorplan estimate of the RF core in both array orders against the
+# layout budget, build/floorplan/lna_core.txt; fails while a net is over
+floorplan: sch/lna_core.spice
+	$(TOOL) floorplan
+
+# Magic's extraction of lna_core alone against the layout budget and the
+# floorplan estimate of its order, outside CI; fails while a net is over
+parasitics-core: build/gds/lna_core.gds
+	signoff extract signoff/lna.toml lna_core
+	$(TOOL) parasitics -partial 1 -netlists build/extracted/lna_core.spice -out build/parasitics/lna_core.txt
 
 # the same on lna_input alone and on the stage cells summed, which lack the
 # top-level wiring, outside CI.  Both reports are written before it fails.

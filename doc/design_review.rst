@@ -539,7 +539,91 @@ until the step that covers it is built.
        no longer that 4.5 dB is out of reach.
 
 
-5 What the reviews could not see
+5 Cases of the fifth review
+===========================
+
+Magic's extraction of the first whole layout put S, Y, Z and RFOUT four to
+nine times over their budgets and its resistance extraction halved the
+supply current. The plan gained the RF core and the power wiring (the
+architecture, sections 5.2, 5.4, 5.5, 9 and 10), and a fifth review found
+the five cases below. DR32 and DR33 belong to the extraction with wire
+resistance, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR30
+     - A floorplan estimate of area and edge capacitance alone misses the
+       sidewall to the lines beside a net: a 0.3 um Metal3 line of 100 um
+       carries about 6 fF alone and 17.5 fF beside a VSS line at 0.21 um,
+       and the pairs of signal nets in the band had no coupling budget.
+     - high
+     - The floorplan estimate adds the sidewall to each neighbour at its
+       drawn space, the band lines stand about 2 um apart, and the pairs
+       S:Y, S:Z, Y:Z and S:RFOUT enter the coupling table.
+     - ``fanlnasizer floorplan`` (``make floorplan``) and its tests
+       (tests/floorplan.test, with the calibration against Magic on test
+       lines); the floorplan table and the estimate of Y against Magic's
+       extraction of lna_core in Stage cells and assembly of the LNA,
+       layout, section 10; the four pairs in specs/lna.spec and on the
+       budgeted schematic (tests/budget.test, budgeted-band). The
+       estimate shows every net over its budget, mostly from the
+       transistors' own drain strips, and the extraction confirms it.
+   * - DR31
+     - The plates of CGS, CGO and the PMOS coupling capacitors follow the
+       signal, and NGA and NGC had no wire budget, so ``make parasitics``
+       never held them.
+     - medium
+     - NGA and NGC get wire budgets of their own, ``make parasitics``
+       holds them, CGS and CGO are sized to the least that the low step
+       allows, and the hold resistors sit beside MSWG in the core.
+     - specs/lna.spec (NGA and NGC at 5 fF), tests/budget.test
+       (entry-gate-nets, parasitics-gate-nets); CGS and CGO at 1.2 pF from
+       the sweep of Sizing studies of the LNA, section 12; the gain-step
+       block of lna_core (Stage cells and assembly of the LNA, layout,
+       section 10), where both nets are held and over their budgets.
+   * - DR32
+     - A netlist from klayout-pex in its capacitance mode holds no
+       resistor, so a comparison of the supply current with and without
+       wire resistance would read 0.0 percent and pass.
+     - high
+     - Wire resistance is a setting of the pex step for both extractors,
+       and the current-path check fails when the wire resistors on VDD,
+       VSSS, NFT and X number zero.
+     - Not built yet (the wire-resistance step and the klayout-pex step).
+       own:pex:wire_resistance and own:pex:klayout_pex stand in
+       signoff/pending.
+   * - DR33
+     - Wire resistance in CI at the measured slowdown of 3.4 times would
+       take CI to 74 to 77 minutes.
+     - medium
+     - Wire resistance enters CI only when a whole ``.ci/run`` on two
+       cores measures 50 minutes or less.
+     - Not built yet (the wire-resistance step). own:pex:wire_resistance
+       stands in signoff/pending.
+   * - DR34
+     - Every PMOS gate sits at PB from the bias cell, so a VDD drop in the
+       core comes off VSG one for one, and a 5 mV bound on the NMOS side
+       alone leaves the far PMOS sources free to lose 4.5 to 6.7 percent
+       of their current.
+     - medium
+     - VDD runs on TopMetal1 over Metal5 along the upper edge of the core,
+       reachable from both ends, with PB referenced to VDD at the core.
+     - lna_core draws VDD on TopMetal1 over Metal5 with a pin at each end
+       and every PMOS source strap joined to it through via stacks on the
+       width of the tile (Stage cells and assembly of the LNA, layout,
+       section 10). The current-path check that measures the drop is not
+       built yet (the wire-resistance step), and lna is still assembled
+       from the stage cells.
+
+
+6 What the reviews could not see
 ================================
 
 The first review worked from short schematic-level ngspice runs on the PDK's

@@ -390,13 +390,220 @@ nets lie further from their labels (up to 84 ohm on VDD and 74 ohm on
 VSSS), but those are gates of dummies and body taps, which carry no
 current.
 
-10 Not built
+10 RF core
+==========
+
+lna_core holds every device with a drain or gate on X, Y, Z, S or RFOUT:
+stages A, B, C1, L, C2 and D with their dummies, RF, RD, the gain step
+(CGS, RG, MSWG, CGO and the hold resistors), CIN, the six PMOS coupling
+capacitors, the gate bias resistors of the PMOS and the footer.
+``fanlnasizer netlist`` cuts it from the LNA's netlist (sch/lna_core.spice,
+76 devices), and ``fanlnasizer place`` draws it (build/layout/lna_core.place)
+beside the stage cells. lna is still assembled from the stage cells, so
+the rows of section 8 do not yet see the core.
+
+10.1 Floorplan
+--------------
+
+The NMOS tiles, each in its own isolbox, form the lower row and the PMOS,
+each in its own n-well, the upper row. The columns run in signal order
+from the A and B array through C1, L and C2 to D, and the NMOS and PMOS of
+a later column start at the same x. Between the rows a band carries three
+Metal3 lines: a VSS shield over the guard ring's middle bar, S 1.05 um
+above it, and 2.12 um above S a second line that holds Y, Z and RFOUT one
+after another. X runs on Metal3 over the gate straps of the array inside
+the isolboxes, below the ring bar and the shield, and turns up the X bus
+at the core's left edge. Every drain leaves its tile on one Metal2 line
+from the strap that crosses all of its drain strips. RF stands in the band
+left of the first column and RD right of the last.
+
+Above the PMOS row lie the VDD rail and a channel of Metal3 tracks, and
+above the channel a row with the gate bias pairs of the six PMOS and the
+coupling capacitors of C1, L, C2 and D. The PMOS gates rise on Metal4
+beside their wells, and Y, Z and S rise on Metal4 from the band to the top
+plates of their capacitors. CIN, CCA and CCB stand in a block left of the
+X bus with RFIN on Metal5 at its left edge, and the gain step stands in a
+block right of the rows: CGS first under the band, where S ends, then RG,
+the hold resistors and MSWG, then CGO, at whose strap RFOUT is a pin.
+
+The estimate of ``fanlnasizer floorplan`` (``make floorplan``,
+build/floorplan/lna_core.txt) takes every line of a signal net from the
+placer, with its layer, width, length and the lines beside it, and sums
+area, edge and sidewall capacitance from the kit's typical Magic values
+with Magic's own rules for the sidewall and the shielded fringe (tests/
+floorplan.test, calibrated within 1.8 percent against Magic on test
+lines). The two orders of the array give the lengths below (run on
+21d497a with the changes of this section).
+
+=====  ==========  ==========  ================================
+Order  S line, um  Y line, um  Room under S and Y budgets, fF
+=====  ==========  ==========  ================================
+BAAB   97.8        49.0        -10.75
+ABBA   85.5        49.0        -10.10
+=====  ==========  ==========  ================================
+
+ABBA is chosen, because it leaves more room under the budgets of S and Y,
+and ``fanlnasizer place`` draws the order that the estimate chooses. The
+lines of every signal net in that order and their estimate are listed
+below, summed by net, layer, width and neighbours. The Metal1 lines of
+width 0.16 um are the drain strips of the transistors, which face a source
+strip on each side at 0.35 um.
+
+======  =======  ======  ========  =======  ==================================
+Net     Layer    Width   Length    fF       Neighbours (net at space, um)
+======  =======  ======  ========  =======  ==================================
+NGA     metal5   0.80    3.4       0.21     none
+NGC     metal5   1.00    11.1      0.69     none
+NGC     metal3   0.30    6.1       0.40     none
+PB      metal3   0.30    111.3     7.38     none
+PGA     metal1   0.26    14.9      1.32     none
+PGA     metal4   0.30    30.3      1.85     none
+PGA     metal3   0.30    1.4       0.09     none
+PGB     metal1   0.26    11.9      1.05     none
+PGB     metal4   0.30    75.8      4.61     none
+PGB     metal3   0.30    1.4       0.09     none
+PGC1    metal1   0.26    2.7       0.24     none
+PGC1    metal4   0.30    22.3      1.36     none
+PGC1    metal3   0.30    17.9      1.19     none
+PGC2    metal1   0.26    1.7       0.15     none
+PGC2    metal4   0.30    22.3      1.36     none
+PGC2    metal3   0.30    40.5      2.69     none
+PGD     metal1   0.26    13.9      1.23     none
+PGD     metal4   0.30    24.7      1.50     none
+PGD     metal3   0.30    72.2      4.79     none
+PGL     metal1   0.26    2.7       0.24     none
+PGL     metal4   0.30    23.1      1.41     none
+PGL     metal3   0.30    30.7      2.03     none
+RFIN    metal5   1.00    71.3      4.43     none
+RFOUT   metal1   0.16    17.5      3.66     VSSS at 0.35, VSSS at 0.35
+RFOUT   metal2   0.30    32.0      2.40     none
+RFOUT   metal1   0.16    35.0      7.32     VDD at 0.35, VDD at 0.35
+RFOUT   metal3   0.30    18.4      1.15     S at 2.12
+RFOUT   metal3   0.30    45.8      3.04     none
+S       metal1   0.16    17.5      3.66     VSSS at 0.35, VSSS at 0.35
+S       metal2   0.30    51.8      3.89     none
+S       metal1   0.26    6.8       0.60     none
+S       metal1   0.16    35.0      7.32     VDD at 0.35, VDD at 0.35
+S       metal3   0.30    42.4      2.81     none
+S       metal4   0.30    27.5      1.67     none
+S       metal3   0.30    32.1      2.36     VSS at 1.05, Y at 2.12
+S       metal3   0.30    17.6      1.36     VSS at 1.05
+S       metal3   0.30    17.4      1.28     VSS at 1.05, Z at 2.12
+S       metal3   0.30    18.4      1.35     RFOUT at 2.12, VSS at 1.05
+X       metal1   0.26    12.2      1.08     none
+X       metal3   0.40    37.4      2.53     none
+X       metal3   0.30    42.7      2.83     none
+Y       metal1   0.16    20.0      4.19     VSSS at 0.35, VSSS at 0.35
+Y       metal2   0.30    48.1      3.61     none
+Y       metal1   0.26    1.2       0.10     none
+Y       metal1   0.16    37.5      7.85     VDD at 0.35, VDD at 0.35
+Y       metal3   0.30    23.4      1.55     none
+Y       metal4   0.30    22.6      1.38     none
+Y       metal3   0.30    32.1      2.01     S at 2.12
+Z       metal1   0.16    10.0      2.09     VSSS at 0.35, VSSS at 0.35
+Z       metal2   0.30    45.4      3.41     none
+Z       metal1   0.26    1.8       0.16     none
+Z       metal1   0.16    15.0      3.14     VDD at 0.35, VDD at 0.35
+Z       metal3   0.30    41.8      2.77     none
+Z       metal4   0.30    22.6      1.38     none
+Z       metal3   0.30    17.4      1.09     S at 2.12
+======  =======  ======  ========  =======  ==================================
+
+The estimate puts every net of the table within its budget except Y
+(20.10 fF against 10), Z (13.72 against 10), S (25.07 against 15) and RFOUT
+(17.24 against 10). The drain strips alone give S and RFOUT 10.98 fF, Y
+12.04 fF and Z 5.23 fF, which no floorplan can move, because the strips
+belong to the transistors as the kit's PCell draws them. The floorplan was
+therefore drawn as it stands, and the extraction below decides.
+
+10.2 Power wiring
+-----------------
+
+Every source strip carries a via from Metal1 to Metal3, and the sources
+of a tile are joined by a rail on Metal1, Metal2 and Metal3 under the tile.
+A Metal3 strap as wide as the tile leads each NMOS rail down into the VSSS
+rail (3 um on Metal2 and Metal3, with Via2 arrays) and each PMOS rail up
+into the VDD rail (3 um on Metal5 and TopMetal1), which it meets through
+via stacks on the tile's width. VDD has a pin at each end of its rail.
+The footer stands under the VSSS rail as two tiles of 80 fingers stacked,
+MFT1 with its drains under the rail and MFT2 with its sources on the VSS
+rail, and NFT is a Metal2 plate from MFT2's drain strap to MFT1's source
+rail, with a via on every strip. The footer is 41 um wide against the
+104 um of the NMOS row, centred under it, so it does not run along the
+whole row. The isolbox rings are tied to VDD by a Metal2 line under the
+NMOS row and a Metal5 spine at its right end. The resistance of these
+paths has not been extracted.
+
+10.3 Checks
+-----------
+
+lna_core passes the kit's KLayout DRC and both LVS with device sizes in
+``signoff run`` (drc, lvs and pex, run on 21d497a with the changes of this
+section) and the kit's run_lvs.py (``make lvs-klayout``). The project's
+checks find one closed ring tied to VSS around its 8 isolboxes and 6
+n-wells, all 8 isolbox rings tied to VDD, the largest distance to a
+substrate tie 4.80 um, and no short wide-line space (``make check-rings``,
+``make check-wide``). MSWG lies about 35 um from the rings, so a P+ tap
+under it is tied to VSS through the holds' VSS lead. The bounding box is
+293.0 x 102.1 um, 29908 um2 (signoff: 30006 um2), of which the input block
+takes about 110 x 75 um.
+
+10.4 Extraction of the core alone
+---------------------------------
+
+Magic's extraction of lna_core alone, capacitance only (``make
+parasitics-core``, build/parasitics/lna_core.txt), is set beside the
+estimate and the budget below. Attempt 1 is the first drawing, in order
+B A A B with the gain step's capacitors right of RG and RFOUT led to the
+block's right edge (run on 21d497a before the order was chosen by the
+estimate). Attempt 2 is the drawing of section 10.1, in order A B B A with
+CGS first in the gain-step block and RFOUT ending at CGO (run on 21d497a
+with the changes of this section). Each figure is the net's capacitance to
+everything but its coupling partners, in fF, as ``make parasitics`` holds
+it against wire and plate.
+
+=======  =========  =========  ========  ==========
+Net      Attempt 1  Attempt 2  Estimate  Budget
+=======  =========  =========  ========  ==========
+RFIN     55.22      54.79      4.43      63.26
+X        46.44      46.08      6.44      35.00
+Y        28.97      29.31      20.10     10.00
+Z        28.16      28.16      13.72     10.00
+S        50.17      49.39      25.07     15.00
+RFOUT    27.98      27.22      17.24     10.00
+PGA      31.61      28.08      3.25      18.56
+PGB      24.61      27.74      5.75      16.31
+PGC1     12.86      12.86      2.78      8.94
+PGL      14.87      14.87      3.68      8.94
+PGC2     14.36      14.36      4.19      7.97
+PGD      33.31      33.31      7.52      17.82
+NGA      17.65      16.62      0.21      14.45
+NGC      23.05      16.50      1.09      14.45
+X:Y      1.07       0.98       0.00      1.00
+X:S      0.77       0.85       0.00      1.00
+S:Y      1.06       0.78       0.58      1.00
+S:Z      1.44       1.44       0.32      1.00
+Y:Z      0.86       0.86       0.00      1.00
+S:RFOUT  2.61       1.21       0.33      1.00
+=======  =========  =========  ========  ==========
+
+The budgets of RFIN and the PG, NGA and NGC nets include the bottom
+plates of their capacitors, which the estimate leaves out, and part of the
+extracted X, S and PG figures is the fringe between a capacitor's own
+plates (X holds 12.0 fF to RFIN and 6.7 fF to PGA and PGB, S 7.4 fF to
+PGD), which lies in parallel with CIN, CCA, CCB and CCD. The core alone
+puts S at 49.4 fF against 120.6 fF in the first whole layout, Y at 29.3
+against 90.6, Z at 28.2 against 74.1 and RFOUT at 27.2 against 58.3, but
+every signal net but RFIN stays over its budget. Against the estimate Y
+carries 29.31 fF to its 20.10 (a ratio of 1.46), close enough to catch a
+factor of 2. The rest of Y lies in its couplings to PGC1 (2.67 fF) and to
+the drain straps, vias and pads that the estimate leaves out.
+
+11 Not built
 ============
 
-The supply grid and the power layout of the footer and the stage sources
-(section 9) are not drawn, and the current density of the trunks has not
-been judged. The inner nets
-are far over their budgets (section 7), and a floorplan that brings the
-C path and the output stage to the drains of A and B, rather than a
-channel between separate cells, is not drawn. The area is not compacted
-(section 6).
+lna is still assembled from the stage cells, whose inner nets are far
+over their budgets (section 7); the lna built around lna_core is not
+drawn. The power wiring of lna_core (section 10.2) has not been extracted
+with wire resistance, and the current density of its straps has not been
+judged. The area of lna is not compacted (section 6).

@@ -60,6 +60,9 @@ proc ::fan::core::roles {devices} {
         set name [dict get $device name]
         set model [dict get $device model]
         if {[regexp {^M([NP])([A-Z]+[0-9]?)(?:_([12]))?$} $name -> kind stage half] && $stage in $stages} {
+            if {$model ne [dict get {N sg13_lv_nmos P sg13_lv_pmos} $kind]} {
+                error "$name: a stage transistor M$kind must be [dict get {N sg13_lv_nmos P sg13_lv_pmos} $kind], not $model"
+            }
             set dummies [expr {"${name}_L" in $names && "${name}_R" in $names}]
             set slot [dict create device $device dummies $dummies]
             if {$kind eq "N"} {
@@ -69,7 +72,11 @@ proc ::fan::core::roles {devices} {
             }
             continue
         }
-        if {[regexp {^M[NP](?:[A-Z]+[0-9]?)(?:_[12])?_[LR]$} $name]} {
+        if {[regexp {^(M[NP](?:[A-Z]+[0-9]?)(?:_[12])?)_[LR]$} $name -> base]} {
+            set owner [lsearch -inline -index 1 [lmap other $devices {list $other [dict get $other name]}] $base]
+            if {$owner eq "" || [dict get [lindex $owner 0] model] ne $model} {
+                error "$name: a dummy needs its tile $base of the same model"
+            }
             continue
         }
         switch -regexp -matchvar match -- $name {

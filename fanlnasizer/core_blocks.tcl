@@ -349,6 +349,7 @@ proc ::fan::core::draw_input {roles rows channel} {
     hline Metal2 $bus_x $rf_x $rf_y 0.30
     ::fan::place::via Metal2 Metal3 $bus_x $rf_y
     lassign $outer_pin net px py
+    note $net metal5 1.00 [expr {$block_top - $block_bottom - 1.2}]
     ::fan::place::port Metal5 $px $py $net
     return [dict create bus_x $bus_x left $block_left bottom $block_bottom top $block_top \
         pins [list [list $net Metal5 $px $py]]]

@@ -75,8 +75,9 @@ proc ::fan::core::draw_rows {roles order} {
         set t [dict get $terminals [dict get $slot device name]]
         set net [lindex [dict get $slot device nodes] 1]
         lassign [dict get $t gate] gx1 gx2 gy
-        # the gate leaves at an end of its strap that a drain strip stands
-        # clear of, or past the strap's left end over the dummy
+        # the gate leaves at an end of its strap that leaves at least one
+        # drain strip 0.6 um clear for the drain's own lead, or past the
+        # strap's left end over the dummy
         set drains [lmap k [dict get $t up] {lindex [dict get $t strips] $k}]
         set x ""
         foreach candidate [list [expr {$gx1 + 0.15}] [expr {$gx2 - 0.15}] [expr {$gx1 - 0.75}]] {

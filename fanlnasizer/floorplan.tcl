@@ -260,6 +260,35 @@ proc ::fan::floorplan::table {rows} {
     return [join $lines "\n"]
 }
 
+# The lines of a floorplan summed by net, layer, width and neighbours, as
+# the aligned text of the floorplan table: the length of each group and
+# its estimate, ground and sidewall together.
+proc ::fan::floorplan::breakdown {lines {path ""}} {
+    set groups [dict create]
+    foreach line $lines {
+        set sides [lmap neighbour [dict get $line neighbours] {
+            format "%s at %.2f" {*}$neighbour
+        }]
+        set key [list [dict get $line net] [dict get $line layer] [format %.2f [dict get $line width]] \
+            [expr {[llength $sides] ? [join [lsort $sides] ", "] : "none"}]]
+        set cap [line_cap [dict get $line layer] [dict get $line width] [dict get $line length] \
+            [dict get $line neighbours] $path]
+        set ff [expr {[dict get $cap ground] + [::tcl::mathop::+ 0.0 {*}[dict values [dict get $cap sides]]]}]
+        if {![dict exists $groups $key]} {
+            dict set groups $key {0.0 0.0}
+        }
+        lassign [dict get $groups $key] length total
+        dict set groups $key [list [expr {$length + [dict get $line length]}] [expr {$total + $ff}]]
+    }
+    set out [list [format "%-7s %-7s %6s %9s %9s   %s" net layer width "length" "fF" neighbours]]
+    foreach key [lsort -index 0 [dict keys $groups]] {
+        lassign $key net layer width sides
+        lassign [dict get $groups $key] length total
+        lappend out [format "%-7s %-7s %6s %9.1f %9.2f   %s" $net $layer $width $length $total $sides]
+    }
+    return [join $out "\n"]
+}
+
 # The smaller margin of S and Y, which the array order is chosen by.
 proc ::fan::floorplan::room {rows order} {
     set margins {}
@@ -305,8 +334,10 @@ proc ::fan::floorplan::run {args} {
                 error "order $order: the core's summary has no $key"
             }
         }
-        set rows [held [estimate [::fan::core::plan_lines $design $order] $budget] $budget]
-        dict set results $order [dict create summary $summary rows $rows room [room $rows $order]]
+        set plan [::fan::core::plan_lines $design $order]
+        set rows [held [estimate $plan $budget] $budget]
+        dict set results $order [dict create summary $summary rows $rows room [room $rows $order] \
+            breakdown [breakdown $plan]]
     }
 
     # order with more room
@@ -323,7 +354,7 @@ proc ::fan::floorplan::run {args} {
         set summary [dict get $results $order summary]
         lappend lines [format "Order %s: S %.1f um, Y %.1f um, %.2f fF left under the budgets of S and Y" \
             $order [dict get $summary S_length] [dict get $summary Y_length] [dict get $results $order room]]
-        lappend lines "" [table [dict get $results $order rows]] ""
+        lappend lines "" [table [dict get $results $order rows]] "" [dict get $results $order breakdown] ""
     }
     set others {}
     foreach order $chosen_orders {

@@ -55,7 +55,7 @@ test layout-sfbb-inv {sfbb_inv passes every check, one ladder around both wells}
 test layout-project-config {the sign-off configuration checks each cell with a layout} -body {
     lassign [check_layout signoff/lna.toml] status output
     list $status [lines_with $output "not checked"] [llength [lines_with $output "passed"]]
-} -result {0 {} 7}
+} -result {0 {} 8}
 
 test layout-stage-cells {every isolbox of the input array is guarded and tied, and the bias cell has none to tie} -body {
     lassign [check_layout --gds [file join $::test_root build gds lna_input.gds] --cell lna_input] status output
