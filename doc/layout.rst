@@ -444,6 +444,11 @@ ABBA   85.5        49.0        -10.10
 
 ABBA is chosen, because it leaves more room under the budgets of S and Y,
 and ``fanlnasizer place`` draws the order that the estimate chooses. The
+order costs matching: stage A is split into tiles of 8 and 7 fingers, so
+with A at the ends of the array its width-weighted centroid stands 1.28 um
+from B's, against 0.27 um in B A A B (tests/core.test, kept as a listed
+miss). A C path of one inversion, which the fault sign_flip builds, is
+drawn with C1 alone between the array and D. The
 lines of every signal net in that order and their estimate are listed
 below, summed by net, layer, width and neighbours. The Metal1 lines of
 width 0.16 um are the drain strips of the transistors, which face a source
@@ -594,7 +599,22 @@ plates (X holds 12.0 fF to RFIN and 6.7 fF to PGA and PGB, S 7.4 fF to
 PGD), which lies in parallel with CIN, CCA, CCB and CCD. The core alone
 puts S at 49.4 fF against 120.6 fF in the first whole layout, Y at 29.3
 against 90.6, Z at 28.2 against 74.1 and RFOUT at 27.2 against 58.3, but
-every signal net but RFIN stays over its budget. Against the estimate Y
+every signal net but RFIN stays over its budget.
+
+Attempt 3 resized the design on the budgeted schematic with the figures
+of attempt 2 as the budget (wire and plate together equal to the
+extracted figure, and S:Z and S:RFOUT at 1.44 and 1.21 fF), in a copy of
+21d497a. On the present sizing that budget puts gain at 12.08 dB at
+ss_hot, the low step at 3.38 dB and peaking at 2.09 dB. ``fanlnasizer
+solve`` with its eight runs (818 candidates, 333 s) moved RD to 575 ohm,
+RG to 40 ohm, CGS and CGO to 2.7 pF, CIN to 8 pF and the sink to 28
+fingers, and reached 12.21 dB at ss_hot on the budgeted schematic with
+8.19 mA at ff_hot and 1.14 dB of peaking on the plain schematic, so it
+misses gain, idd and peaking. With the current left free the same search
+reached 13.14 dB at 10.15 mA, held by S11 and the low step's top end at
+ff_cold. No sizing within the solver's reach holds 14 dB at ss_hot on the
+extracted budget, so the committed sizing is kept, and the rows after
+extraction stand pending until lna is built around the core. Against the estimate Y
 carries 29.31 fF to its 20.10 (a ratio of 1.46), close enough to catch a
 factor of 2. The rest of Y lies in its couplings to PGC1 (2.67 fF) and to
 the drain straps, vias and pads that the estimate leaves out.

@@ -113,7 +113,14 @@ proc ::fan::core::roles {devices} {
         }
     }
     foreach stage $stages {
-        if {[llength [dict get $roles stages $stage nmos]] == 0 || [dict get $roles stages $stage pmos] eq ""} {
+        set nmos [dict get $roles stages $stage nmos]
+        set pmos [dict get $roles stages $stage pmos]
+        if {[llength $nmos] == 0 && $pmos eq "" && $stage in {L C2}} {
+            # a C path of one inversion has C1 alone
+            dict unset roles stages $stage
+            continue
+        }
+        if {[llength $nmos] == 0 || $pmos eq ""} {
             error "stage $stage has no NMOS or no PMOS in the core"
         }
         foreach slot [concat [dict get $roles stages $stage nmos] [list [dict get $roles stages $stage pmos]]] {
@@ -382,7 +389,7 @@ proc ::fan::core::columns {roles order} {
     set columns [list [list AB $tiles [list [dict get $roles stages $first pmos] \
         [dict get $roles stages $second pmos]]]]
     foreach stage $stages {
-        if {$stage in $array} {
+        if {$stage in $array || ![dict exists $roles stages $stage]} {
             continue
         }
         lappend columns [list $stage [dict get $roles stages $stage nmos] [list [dict get $roles stages $stage pmos]]]

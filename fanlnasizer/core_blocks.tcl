@@ -96,6 +96,9 @@ proc ::fan::core::draw_channel {roles rows ports} {
     set signal_rise [dict create]
     foreach {stage net} {C1 Y L Z D S} {
         set entry [lsearch -inline -index 1 [lmap e $pmos {list $e [dict get $e stage]}] $stage]
+        if {$entry eq ""} {
+            continue
+        }
         set rx [riser_x [lindex $entry 0] signal]
         set y [expr {$net eq "S" ? [dict get $h S] : [dict get $h T]}]
         ::fan::place::via Metal3 Metal4 $rx $y

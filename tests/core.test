@@ -187,6 +187,11 @@ test core-unknown-device {a device that the core does not place fails, naming it
     ::fan::core::cell [file join $::cases core_unknown.spice]
 } -returnCodes error -result {RX1 is no device that the core places}
 
+test core-one-inversion {a C path of one inversion draws C1 alone between the array and D} -body {
+    set result [::fan::core::cell [file join $::cases core_one_inversion.spice] BAAB]
+    list [lmap line [dict get $result lines] {lindex $line 0}] [dict get $result devices]
+} -result {{S Y RFOUT X} 58}
+
 test core-wrong-model {a stage PMOS drawn on the NMOS model fails, naming it} -body {
     ::fan::core::cell [file join $::cases core_model.spice]
 } -returnCodes error -result {MPB: a stage transistor MP must be sg13_lv_pmos, not sg13_lv_nmos}

@@ -30,6 +30,11 @@ make_case model      "XMPB on the NMOS model" \
     sed 's/^\(XMPB \{1,\}.*\) sg13_lv_pmos /\1 sg13_lv_nmos /'
 make_case orphan     "the dummy XMPD_R renamed XMPE_R, whose tile is missing" \
     sed 's/^XMPD_R /XMPE_R /'
+make_case one_inversion "a C path of one inversion: L and C2 left out, C1 into S" \
+    awk '$1 == ".subckt" { gsub(/ B[NP](L|C2)( |$)/, " ") }
+         $1 ~ /^X(M[NP](L|C2)(_[LR])?|RPG(L|C2)[0-9]|CC(L|C2)[0-9])$/ { next }
+         $1 ~ /^XM[NP]C1(_[LR])?$/ { gsub(/ Z /, " S ") }
+         { print }'
 make_case garbled    "XMNL without its model" \
     sed 's/^\(XMNL .*\) sg13_lv_nmos /\1 /'
 
