@@ -282,23 +282,7 @@ proc ::fan::core::draw_slot {slot size x y side} {
     dict set geom gates [lmap k [::fan::stages::count $fingers] {expr {$tx + $offset + $k * $pitch}}]
     set right [expr {$tx + [dict get $size width]}]
     dict set geom right $right
-    set down {}
-    set up {}
-    if {[dict get $slot dummies]} {
-        lappend down 0
-        for {set k 1} {$k <= $ng + 1} {incr k} {
-            if {$k % 2} { lappend down $k } else { lappend up $k }
-        }
-        lappend down $fingers
-        set first 1
-        set last $ng
-    } else {
-        for {set k 0} {$k <= $ng} {incr k} {
-            if {$k % 2} { lappend up $k } else { lappend down $k }
-        }
-        set first 0
-        set last [expr {$ng - 1}]
-    }
+    lassign [::fan::stages::strip_roles $ng [dict get $slot dummies]] down up first last
     ::fan::place::rail $geom $down [expr {$tx - 0.10}] [expr {$right + 0.10}]
     if {[dict get $slot dummies]} {
         ::fan::place::dummy_gate $geom 0

@@ -430,11 +430,7 @@ proc ::fan::core::draw_step {roles rows footer xr ports} {
     set sy [expr {$rg_low - 1.2 - 0.52 - $finger}]
     set ng [dict get $switch ng]
     set geom [::fan::place::mos [dict get $switch name] nmos $sx $sy $finger [dict get $switch l] $ng]
-    set down {}
-    set up {}
-    for {set k 0} {$k <= $ng} {incr k} {
-        if {$k % 2} { lappend up $k } else { lappend down $k }
-    }
+    lassign [::fan::stages::strip_roles $ng 0] down up
     set sright [expr {$sx + [dict get $size width]}]
     ::fan::place::rail $geom $down [expr {$sx - 0.10}] [expr {$sright + 0.10}]
     set strap [::fan::place::gate_strap $geom 0 [expr {$ng - 1}] 0.0 0.50]

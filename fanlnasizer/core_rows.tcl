@@ -197,11 +197,7 @@ proc ::fan::core::draw_footer {roles rows} {
     foreach device [list $upper $lower] ty [list $y1 $y2] {
         set ng [dict get $device ng]
         set geom [::fan::place::mos [dict get $device name] nmos $fx $ty $finger [dict get $device l] $ng]
-        set down {}
-        set up {}
-        for {set k 0} {$k <= $ng} {incr k} {
-            if {$k % 2} { lappend up $k } else { lappend down $k }
-        }
+        lassign [::fan::stages::strip_roles $ng 0] down up
         ::fan::place::rail $geom $down [expr {$fx - 0.10}] [expr {$right + 0.10}]
         foreach layer {Metal2 Metal3} {
             ::fan::place::box $layer.drawing [expr {$fx - 0.10}] [expr {$ty - 0.75}] [expr {$right + 0.10}] [expr {$ty - 0.25}]

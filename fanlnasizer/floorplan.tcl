@@ -247,17 +247,7 @@ proc ::fan::floorplan::held {estimate budget} {
 
 # The held rows as an aligned table.
 proc ::fan::floorplan::table {rows} {
-    set lines [list [format "%-20s %10s %10s %10s   %s" net estimate budget margin verdict]]
-    foreach row $rows {
-        lassign $row name figure limit state
-        if {$state eq "absent"} {
-            lappend lines [format "%-20s %10s %10.2f %10s   %s" $name - $limit - absent]
-        } else {
-            lappend lines [format "%-20s %10.2f %10.2f %10.2f   %s" $name $figure $limit \
-                [expr {$limit - $figure}] $state]
-        }
-    }
-    return [join $lines "\n"]
+    return [::fan::parasitics::held_table $rows estimate]
 }
 
 # The lines of a floorplan summed by net, layer, width and neighbours, as

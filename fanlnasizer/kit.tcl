@@ -65,17 +65,17 @@ proc ::fan::kit::cmim_side {pf} {
 #  Wiring capacitance
 # ----------------------------------------------------------------------------
 
-# Capacitance of a metal layer to the substrate as {area edge}, in aF/um2
-# and aF/um, from the typical style of the kit's Magic extraction rules,
-# which signoff's extraction uses at every corner.
-proc ::fan::kit::layer_cap {layer {path ""}} {
-    variable read_caps
-    if {$path eq ""} {
-        set path [file join [root] ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
+# The default path of the kit's Magic extraction rules.
+proc ::fan::kit::extract_rules {path} {
+    if {$path ne ""} {
+        return $path
     }
-    if {[info exists read_caps] && [dict exists $read_caps $path $layer]} {
-        return [dict get $read_caps $path $layer]
-    }
+    return [file join [root] ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
+}
+
+# Lines of a metal layer in the typical style of the extraction rules, as
+# {number words} with the line's number and its words.
+proc ::fan::kit::typical_lines {layer path} {
     if {![regexp {^metal[1-7]$} $layer]} {
         error "no wiring layer '$layer', expected metal1 to metal7"
     }
@@ -83,7 +83,7 @@ proc ::fan::kit::layer_cap {layer {path ""}} {
         error "cannot read the kit's extraction rules at $path"
     }
     set variant ""
-    set values [dict create]
+    set result {}
     set number 0
     foreach line [split [::fan::read_file $path] "\n"] {
         incr number
@@ -92,14 +92,31 @@ proc ::fan::kit::layer_cap {layer {path ""}} {
             set variant [join [lrange $words 1 end]]
             continue
         }
-        if {$variant ne "()" || [llength $words] != 4} {
+        if {$variant ne "()" || [llength $words] < 4} {
             continue
         }
-        lassign $words key kind name value
-        if {$kind ne "all[string map {metal m} $layer]" || $name ne $layer} {
+        if {[lindex $words 1] ne "all[string map {metal m} $layer]" || [lindex $words 2] ne $layer} {
             continue
         }
-        if {$key ni {defaultareacap defaultperimeter}} {
+        lappend result [list $number $words]
+    }
+    return $result
+}
+
+# Capacitance of a metal layer to the substrate as {area edge}, in aF/um2
+# and aF/um, from the typical style of the kit's Magic extraction rules,
+# which signoff's extraction uses at every corner.
+proc ::fan::kit::layer_cap {layer {path ""}} {
+    variable read_caps
+    set path [extract_rules $path]
+    if {[info exists read_caps] && [dict exists $read_caps $path $layer]} {
+        return [dict get $read_caps $path $layer]
+    }
+    set values [dict create]
+    foreach entry [typical_lines $layer $path] {
+        lassign $entry number words
+        lassign $words key - - value
+        if {[llength $words] != 4 || $key ni {defaultareacap defaultperimeter}} {
             continue
         }
         if {![::fan::is_number $value] || $value <= 0} {
@@ -125,33 +142,15 @@ proc ::fan::kit::layer_cap {layer {path ""}} {
 # cap by the space plus offset, and an offset left out is zero.
 proc ::fan::kit::layer_sidewall {layer {path ""}} {
     variable read_sidewalls
-    if {$path eq ""} {
-        set path [file join [root] ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
-    }
+    set path [extract_rules $path]
     if {[info exists read_sidewalls] && [dict exists $read_sidewalls $path $layer]} {
         return [dict get $read_sidewalls $path $layer]
     }
-    if {![regexp {^metal[1-7]$} $layer]} {
-        error "no wiring layer '$layer', expected metal1 to metal7"
-    }
-    if {![file readable $path]} {
-        error "cannot read the kit's extraction rules at $path"
-    }
-    set variant ""
     set result ""
-    set number 0
-    foreach line [split [::fan::read_file $path] "\n"] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq "variants"} {
-            set variant [join [lrange $words 1 end]]
-            continue
-        }
-        if {$variant ne "()" || [lindex $words 0] ne "defaultsidewall" || [llength $words] ni {4 5}} {
-            continue
-        }
-        lassign $words key kind name cap offset
-        if {$kind ne "all[string map {metal m} $layer]" || $name ne $layer} {
+    foreach entry [typical_lines $layer $path] {
+        lassign $entry number words
+        lassign $words key - - cap offset
+        if {$key ne "defaultsidewall" || [llength $words] ni {4 5}} {
             continue
         }
         if {$offset eq ""} {

@@ -291,7 +291,14 @@ proc ::fan::parasitics::report {table rows paths sizes} {
     }
 
     lappend lines "" "Held against the layout budget of $sizes, in fF" ""
-    lappend lines [format "%-20s %10s %10s %10s   %s" net figure budget margin verdict]
+    lappend lines [held_table $rows figure]
+    return [join $lines "\n"]
+}
+
+# Held rows {name figure budget state} as an aligned table, the figure's
+# column headed heading.
+proc ::fan::parasitics::held_table {rows heading} {
+    set lines [list [format "%-20s %10s %10s %10s   %s" net $heading budget margin verdict]]
     foreach row $rows {
         lassign $row name figure limit state
         if {$state eq "absent"} {

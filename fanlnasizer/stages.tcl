@@ -225,6 +225,26 @@ proc ::fan::stages::count {n} {
     return $result
 }
 
+# The strips of a tile of ng fingers as {down up first last}: the strips
+# that go down to the source rail (with dummies, the outer diffusions too)
+# and those of the drain, and the first and last gate of the strap.
+proc ::fan::stages::strip_roles {ng dummies} {
+    set down {}
+    set up {}
+    if {$dummies} {
+        lappend down 0
+        for {set k 1} {$k <= $ng + 1} {incr k} {
+            if {$k % 2} { lappend down $k } else { lappend up $k }
+        }
+        lappend down [expr {$ng + 2}]
+        return [list $down $up 1 $ng]
+    }
+    for {set k 0} {$k <= $ng} {incr k} {
+        if {$k % 2} { lappend up $k } else { lappend down $k }
+    }
+    return [list $down $up 0 [expr {$ng - 1}]]
+}
+
 # Draws a transistor slot with its enclosure's inner corner at (x, y) and
 # returns its terminals as {net x y} on Metal2.  A gate on the left side
 # leaves its strap at the left end, towards the gate bus.
@@ -269,23 +289,7 @@ proc ::fan::stages::draw_slot {slot size x y {gate_side right}} {
     dict set geom strips [lmap k [::fan::stages::count [expr {$fingers + 1}]] {expr {$tx + 0.15 + $k * $pitch}}]
     dict set geom gates [lmap k [::fan::stages::count $fingers] {expr {$tx + $offset + $k * $pitch}}]
     dict set geom right [expr {$tx + 0.30 + $fingers * $pitch}]
-    set down {}
-    set up {}
-    if {[dict get $slot dummies]} {
-        lappend down 0
-        for {set k 1} {$k <= $ng + 1} {incr k} {
-            if {$k % 2} { lappend down $k } else { lappend up $k }
-        }
-        lappend down $fingers
-        set first 1
-        set last $ng
-    } else {
-        for {set k 0} {$k <= $ng} {incr k} {
-            if {$k % 2} { lappend up $k } else { lappend down $k }
-        }
-        set first 0
-        set last [expr {$ng - 1}]
-    }
+    lassign [::fan::stages::strip_roles $ng [dict get $slot dummies]] down up first last
     set right [dict get $geom right]
     ::fan::place::rail $geom $down [expr {$tx - 0.10}] [expr {$right + 0.10}]
     if {$per < 0.3 - 1e-9} {
