@@ -347,4 +347,44 @@ test core-netlist-garbled {a device line without its model fails, naming the dev
     ::fan::core::cell [file join $::cases core_garbled.spice]
 } -returnCodes error -match glob -result {*core_garbled.spice:*: MNL is no kit device with its nodes}
 
+
+# ----------------------------------------------------------------------------
+#  Netlist cut and order choice
+# ----------------------------------------------------------------------------
+
+test core-of-devices {the core takes the signal-path devices, the gate pairs and the footer, and leaves the dividers and the bias} -body {
+    lmap name {XMNA_1_L XCIN3 XRPGD2 XMFT1 XMSWG XRHC2 XCGO1 XRTA1 XTGNA XMNEN1 XCFT1 XCBNA1 XMDP} {
+        ::fan::lna::core_of $name
+    }
+} -result {core core core core core core core periphery periphery periphery periphery periphery periphery}
+
+test core-cut-covers {the core and the periphery together hold every device of the LNA, and the core's ports are its nets that the periphery shares} -body {
+    set design [::fan::lna::design [file join $::test_root specs lna_sizes.spec]]
+    set text [::fan::lna::netlist $design 0]
+    set parts [::fan::lna::partition $design $text ::fan::lna::core_of]
+    set all [regexp -all -line {^X\S+\s} $text]
+    set core [llength [dict get $parts core lines]]
+    set periphery [llength [dict get $parts periphery lines]]
+    list [expr {$core + $periphery == $all}] [lsort [dict get $parts core ports]]
+} -result {1 {BNA BNB BNC1 BNC2 BND BNL BPA BPB BPC1 BPC2 BPD BPL ENI GAIN PB RFIN RFOUT VDD VSS VSSS}}
+
+# The order with more room under S and Y, from the committed sizing: ABBA
+# leaves -10.10 fF against -10.75 fF of BAAB.
+test core-choose-order {the order with more room under the budgets of S and Y is chosen, whichever order is tried first} -body {
+    set path $::core_netlist
+    set sizes [file join $::test_root specs lna_sizes.spec]
+    set saved $::fan::core::orders
+    set chosen {}
+    foreach orders [list {BAAB ABBA} {ABBA BAAB}] {
+        set ::fan::core::orders $orders
+        lappend chosen [::fan::core::choose $path $sizes]
+    }
+    set ::fan::core::orders $saved
+    set chosen
+} -result {ABBA ABBA}
+
+test core-choose-missing-sizes {a missing sizing file fails the choice} -body {
+    ::fan::core::choose $::core_netlist [file join $::test_root specs no_such_sizes.spec]
+} -returnCodes error -match glob -result {*no_such_sizes.spec*}
+
 cleanupTests
