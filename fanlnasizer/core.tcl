@@ -468,19 +468,23 @@ proc ::fan::core::line_via {x y} {
     ::fan::place::via Metal2 Metal3 $x $y
 }
 
+# True when x stands at least space from every x of others.
+proc ::fan::core::clear_of {x others space} {
+    foreach other $others {
+        if {abs($other - $x) < $space} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # The drain strip nearest the right end of a tile that stands 0.6 um clear
 # of every x in used, where its drain leaves.
 proc ::fan::core::drain_x {terminals used} {
     set strips [dict get $terminals strips]
     foreach k [lsort -integer -decreasing [dict get $terminals up]] {
         set x [lindex $strips $k]
-        set clear 1
-        foreach other $used {
-            if {abs($other - $x) < 0.6} {
-                set clear 0
-            }
-        }
-        if {$clear} {
+        if {[clear_of $x $used 0.6]} {
             return $x
         }
     }

@@ -18,13 +18,7 @@ proc ::fan::core::riser_x {entry kind} {
 proc ::fan::core::clear_x {start step risers} {
     for {set k 0} {$k < 40} {incr k} {
         set x [expr {$start + $k * $step}]
-        set clear 1
-        foreach riser $risers {
-            if {abs($riser - $x) < 1.0} {
-                set clear 0
-            }
-        }
-        if {$clear} {
+        if {[clear_of $x $risers 1.0]} {
             return $x
         }
     }

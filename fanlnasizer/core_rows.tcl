@@ -130,14 +130,7 @@ proc ::fan::core::draw_rows {roles order} {
         if {$x - $last < 8.0} {
             continue
         }
-        set clear 1
-        foreach crossing $crossings {
-            if {abs($crossing - $x) < 1.2} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} {
+        if {[clear_of $x $crossings 1.2]} {
             ::fan::place::via Metal1 Metal3 $x $shield 3 1
             set last $x
         }

@@ -183,66 +183,27 @@ proc ::fan::floorplan::value {table args} {
     return 0.0
 }
 
-# The sidewall of a pair A:B in an estimate, written in either order: zero
-# when both nets are drawn apart, empty when either is not drawn.
-proc ::fan::floorplan::coupling {estimate pair} {
-    lassign [split $pair :] first second
-    foreach key [list $first:$second $second:$first] {
-        if {[dict exists $estimate pairs $key]} {
-            return [dict get $estimate pairs $key]
-        }
-    }
-    if {[dict exists $estimate nets $first] && [dict exists $estimate nets $second]} {
-        return 0.0
-    }
-    return ""
-}
-
 # ----------------------------------------------------------------------------
 #  Budget
 # ----------------------------------------------------------------------------
 
 # Every figure of an estimate held against the layout budget as rows {name
 # figure budget state}, state being over, within or absent, with the
-# meaning of the extracted figures: a net's figure is all its capacitance
-# but that to its coupling partners, against its wiring and plate, and a
-# pair's figure is its own sidewall.
+# meaning of the extracted figures, because the estimate is held by the
+# same step as an extraction: each net's substrate figure stands as its
+# capacitance to VSS and each pair's sidewall between its two nets.
 proc ::fan::floorplan::held {estimate budget} {
-    set partners [dict create]
-    dict for {pair ff} [dict get $budget coupling] {
-        lassign [split $pair :] first second
-        dict lappend partners $first $second
-        dict lappend partners $second $first
+    set table [dict create caps {} names {}]
+    dict for {net ff} [dict get $estimate nets] {
+        set table [::fan::parasitics::name $table $net]
+        dict set table caps [::fan::parasitics::key $net] VSS $ff
     }
-    set rows {}
-    dict for {net wire} [dict get $budget wire] {
-        set limit $wire
-        if {[dict exists $budget plate $net]} {
-            set limit [expr {$limit + [dict get $budget plate $net]}]
-        }
-        if {![dict exists $estimate nets $net]} {
-            lappend rows [list $net "" $limit absent]
-            continue
-        }
-        set skip [expr {[dict exists $partners $net] ? [dict get $partners $net] : {}}]
-        set figure [dict get $estimate nets $net]
-        dict for {pair ff} [dict get $estimate pairs] {
-            lassign [split $pair :] first second
-            if {($first eq $net && $second ni $skip) || ($second eq $net && $first ni $skip)} {
-                set figure [expr {$figure + $ff}]
-            }
-        }
-        lappend rows [list $net $figure $limit [expr {$figure > $limit ? "over" : "within"}]]
+    dict for {pair ff} [dict get $estimate pairs] {
+        lassign [lmap net [split $pair :] {::fan::parasitics::key $net}] first second
+        dict set table caps $first $second $ff
+        dict set table caps $second $first $ff
     }
-    dict for {pair limit} [dict get $budget coupling] {
-        set figure [coupling $estimate $pair]
-        if {$figure eq ""} {
-            lappend rows [list $pair "" $limit absent]
-        } else {
-            lappend rows [list $pair $figure $limit [expr {$figure > $limit ? "over" : "within"}]]
-        }
-    }
-    return $rows
+    return [::fan::parasitics::held $table $budget]
 }
 
 # The held rows as an aligned table.

@@ -182,15 +182,17 @@ test floorplan-pair-named-twice {two lines that name each other count their side
     list [rounded [dict get $once pairs]] [rounded [dict get $twice pairs]]
 } -result {{X:Y 3.925} {X:Y 3.925}}
 
-test floorplan-pair-key {the pair key follows the order of the nets that a budget may name, whichever line names the pair, and is found in both orders} -body {
+test floorplan-pair-key {the pair key follows the order of the nets that a budget may name, whichever line names the pair, and a budget finds it in both orders} -body {
     set estimate [::fan::floorplan::estimate [list [line Y metal3 0.3 100.0 {{X 1.0}}] [line X metal3 0.3 100.0] \
         [line S metal3 0.3 100.0]]]
-    list [dict keys [dict get $estimate pairs]] \
-        [format %.3f [::fan::floorplan::coupling $estimate X:Y]] \
-        [format %.3f [::fan::floorplan::coupling $estimate Y:X]] \
-        [format %.3f [::fan::floorplan::coupling $estimate S:X]] \
-        [::fan::floorplan::coupling $estimate X:RFIN]
-} -result {X:Y 3.925 3.925 0.000 {}}
+    set figures {}
+    foreach pair {X:Y Y:X S:X X:RFIN} {
+        set budget [dict create wire {X 50.0} plate {} coupling [list $pair 1.0]]
+        lassign [lsearch -inline -index 0 [::fan::floorplan::held $estimate $budget] $pair] - figure - state
+        lappend figures [if {$figure eq ""} {set state} {format %.3f $figure}]
+    }
+    list [dict keys [dict get $estimate pairs]] {*}$figures
+} -result {X:Y 3.925 3.925 0.000 absent}
 
 test floorplan-pair-key-budget {with a budget the pair key is written as its coupling table writes it} -body {
     set budget [dict create wire {RFIN 5.0 X 20.0 Y 20.0 S 20.0} plate {} coupling {S:X 1.0 Y:X 1.0}]
