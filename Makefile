@@ -14,7 +14,7 @@ TOOL_SOURCES := $(wildcard fanlnasizer/*.tcl)
 CELLS        := sfbb_inv
 
 NETLISTS     := $(foreach cell,$(CELLS),sch/$(cell).spice sch/$(cell)_klayout.spice)
-STAGES       := input cpath c2 output bias
+STAGES       := bias body_ab body_cl body_cd decap
 STAGE_CELLS  := $(STAGES:%=sch/lna_%.spice) sch/lna_core.spice
 STAGE_VIEWS  := $(STAGES:%=build/layout/lna_%.place) $(STAGES:%=sch/lna_%_klayout.spice) build/layout/lna.place \
                 sch/lna_klayout.spice build/layout/lna_core.place sch/lna_core_klayout.spice
@@ -24,7 +24,7 @@ LAYOUTS      := $(CELLS:%=build/gds/%.gds) $(STAGES:%=build/gds/lna_%.gds) build
 
 .PHONY: all setup netlists layouts sim-tt tables divider check solve lvs-klayout crossings signoff test clean \
         nf-reference check-nf-rise study mc400 step check-rings layout-images budgeted parasitics \
-        parasitics-cells check-wide floorplan parasitics-core
+        check-wide floorplan parasitics-core
 
 # ----------------------------------------------------------------------------
 #  Main job: build every cell and simulate it at tt
@@ -76,8 +76,8 @@ build/gds/%.gds: build/layout/%.place layout/place.py
 	    TMPDIR=$$folder klayout -zz -r layout/place.py -rd place=$< -rd gds=$@; \
 	    status=$$?; rm -rf $$folder; exit $$status
 
-# lna holds the stage cells flat
-build/gds/lna.gds: $(STAGES:%=build/gds/lna_%.gds)
+# lna holds the core and the periphery cells flat
+build/gds/lna.gds: $(STAGES:%=build/gds/lna_%.gds) build/gds/lna_core.gds
 
 # signoff sim also exits non-zero on a missed row, which the LNA still has,
 # so the figures are printed and judged by 'make test'.
@@ -152,17 +152,6 @@ parasitics-core: build/gds/lna_core.gds
 	signoff extract signoff/lna.toml lna_core
 	$(TOOL) parasitics -partial 1 -netlists build/extracted/lna_core.spice -out build/parasitics/lna_core.txt
 
-# the same on lna_input alone and on the stage cells summed, which lack the
-# top-level wiring, outside CI.  Both reports are written before it fails.
-parasitics-cells: layouts
-	signoff extract signoff/lna.toml $(STAGES:%=lna_%)
-	status=0; \
-	$(TOOL) parasitics -partial 1 -netlists build/extracted/lna_input.spice \
-	    -out build/parasitics/lna_input.txt || status=1; \
-	$(TOOL) parasitics -partial 1 -netlists "$(STAGES:%=build/extracted/lna_%.spice)" \
-	    -out build/parasitics/cells.txt || status=1; \
-	exit $$status
-
 # ----------------------------------------------------------------------------
 #  Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -170,23 +159,22 @@ parasitics-cells: layouts
 lvs-klayout: netlists layouts
 	@for cell in $(CELLS) $(STAGES:%=lna_%) lna lna_core; do layout/lvs_klayout.sh $$cell || exit 1; done
 
-# pictures of the input array and of the floorplan for doc/layout.rst,
-# outside CI
-layout-images: build/gds/lna_input.gds build/gds/lna.gds layout/image.py
-	klayout -zz -r layout/image.py -rd gds=build/gds/lna_input.gds -rd png=doc/lna_input_array.png \
-	    -rd box=-3,48,30,92 -rd width=620 -rd height=820
+# pictures of the core and of the whole LNA for doc/layout.rst, outside CI
+layout-images: build/gds/lna_core.gds build/gds/lna.gds layout/image.py
+	klayout -zz -r layout/image.py -rd gds=build/gds/lna_core.gds -rd png=doc/lna_core.png \
+	    -rd width=1200 -rd height=460
 	klayout -zz -r layout/image.py -rd gds=build/gds/lna.gds -rd png=doc/lna_floorplan.png \
-	    -rd width=900 -rd height=970
+	    -rd width=900 -rd height=860
 
 # guard rings, isolbox ties and LU.b of every library cell with a layout,
 # stopping at the first failing cell
 check-rings: layouts
-	$(PYTHON_EXE) layout/check_layout.py signoff/lna.toml
+	$(PYTHON_EXE) layout/check_layout.py signoff/lna.toml --passive lna_decap
 
 # wide-line spacing (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) of every library cell
 # with a layout, with the LU.b line beside it
 check-wide: layouts
-	$(PYTHON_EXE) layout/check_layout.py signoff/lna.toml --checks wide,lub
+	$(PYTHON_EXE) layout/check_layout.py signoff/lna.toml --checks wide,lub --passive lna_decap
 
 signoff: netlists layouts
 	signoff run signoff/lna.toml

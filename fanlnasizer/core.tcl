@@ -556,7 +556,7 @@ proc ::fan::core::cell {path {order ""}} {
     }
     rail_vias [dict get $power spine] [dict get $step right] [dict get $footer vss_low] [dict get $footer vss_high]
     lassign [dict get $footer eni] ex ey
-    ::fan::place::port Metal2 $ex $ey ENI
+    ::fan::place::label Metal2.text $ex $ey ENI
     set pins [concat [dict get $power pins] [dict get $channel pins] [dict get $input pins] [dict get $step pins]]
     lappend pins [list ENI Metal2 $ex $ey]
     set named [lsort -unique [concat [lmap pin $pins {lindex $pin 0}] VDD VSS VSSS]]
@@ -566,8 +566,10 @@ proc ::fan::core::cell {path {order ""}} {
     }
     set left [dict get $input left]
     set right [dict get $step right]
-    set bottom [expr {min([dict get $footer vss_low], [dict get $step bottom], [dict get $input bottom])}]
+    set bottom [expr {min([dict get $footer vss_low], [dict get $step bottom], [dict get $input bottom], \
+        [dict get $power low]) - 0.5}]
     set top [expr {max([dict get $channel top], [dict get $step top], [dict get $input top])}]
+    set pins [draw_exits $pins $power $rows $footer $bottom $right]
 
     set isolboxes {}
     foreach entry [dict get $rows nmos] {
@@ -586,7 +588,54 @@ proc ::fan::core::cell {path {order ""}} {
         klayout [::fan::stages::klayout_netlist $path $name $ports $devices $isolboxes] \
         devices [llength $devices] isolboxes [llength $isolboxes] order $order lines $lines notes $::fan::core::notes \
         width [expr {$right - $left}] height [expr {$top - $bottom}] \
-        area [expr {($right - $left) * ($top - $bottom)}] outline [list $left $bottom $right $top] pins $pins]
+        area [expr {($right - $left) * ($top - $bottom)}] outline [list $left $bottom $right $top] pins $pins \
+        vss [list [dict get $rows ring_left] [dict get $footer vss_low] $right [dict get $footer vss_high]] \
+        vdd [list [dict get $rows ring_left] [dict get $rows h vdd_low] [expr {[dict get $power spine] + 1.0}] \
+            [dict get $rows h vdd_high]]]
+}
+
+# The core's DC ports at its edges, so that lna reaches each from outside:
+# the bodies, ENI, GAIN and VSSS on Metal4 down to the bottom edge, the
+# PMOS bodies and PB on their Metal3 tracks out to the right edge.  Every
+# other pin stays where it is.  Returns the pins with the moved ones at
+# their edge.
+proc ::fan::core::draw_exits {pins power rows footer bottom right} {
+    variable line_width
+    set h [dict get $rows h]
+    set spine [dict get $power spine]
+    set vsss_y [expr {([dict get $h vsss_low] + [dict get $h vsss_high]) / 2.0}]
+    foreach layer {Metal2 Metal3} {
+        ::fan::place::box $layer.drawing [dict get $rows ring_right] [dict get $h vsss_low] \
+            [expr {$spine + 0.5}] [dict get $h vsss_high]
+    }
+    lappend pins [list VSSS Metal3 $spine $vsss_y]
+
+    set result {}
+    set downs {}
+    foreach pin $pins {
+        lassign $pin net layer x y
+        if {[regexp {^(BN\w+|ENI|GAIN|VSSS)$} $net] && ($layer ne "Metal3" || $net eq "VSSS")} {
+            if {$layer ne "Metal4"} {
+                stack $layer Metal4 $x $y
+            }
+            foreach other $downs {
+                if {abs([lindex $other 1] - $x) < 1.0} {
+                    error "the core's exits of $net and [lindex $other 0] lie [format %.2f [expr {abs([lindex $other 1] - $x)}]] um apart"
+                }
+            }
+            lappend downs [list $net $x]
+            vline Metal4 $x $y [expr {$bottom + 0.15}] 0.30
+            ::fan::place::port Metal4 $x [expr {$bottom + 0.3}] $net
+            lappend result [list $net Metal4 $x $bottom]
+        } elseif {[regexp {^(BP\w+|PB)$} $net] && $layer eq "Metal3"} {
+            hline Metal3 $x [expr {$right - $line_width / 2.0}] $y $line_width
+            ::fan::place::port Metal3 [expr {$right - 0.2}] $y $net
+            lappend result [list $net Metal3 $right $y]
+        } else {
+            lappend result $pin
+        }
+    }
+    return $result
 }
 
 # ----------------------------------------------------------------------------
@@ -602,7 +651,7 @@ proc ::fan::core::plan {design order} {
         return [dict get $plans $key]
     }
     set text [::fan::lna::netlist $design 0]
-    set parts [dict get [::fan::lna::partition $design $text ::fan::lna::core_of] core]
+    set parts [dict get [::fan::lna::partition $design $text] core]
     set path [file join build floorplan lna_core_$order.spice]
     ::fan::write $path [::fan::lna::cell_netlist $design core [dict get $parts ports] [dict get $parts lines]]
     set result [cell $path $order]

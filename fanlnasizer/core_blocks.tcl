@@ -201,11 +201,11 @@ proc ::fan::core::draw_channel {roles rows ports} {
         vline Metal2 $bx $by $y 0.30
         ::fan::place::via Metal2 Metal3 $bx $y
         hline Metal3 $bx $x_end $y $line_width
-        ::fan::place::port Metal3 [expr {$x_end - 0.2}] $y $net
+        ::fan::place::label Metal3.text [expr {$x_end - 0.2}] $y $net
         lappend pins [list $net Metal3 [expr {$x_end - 0.2}] $y]
     }
     set y [dict get $track_y PB]
-    ::fan::place::port Metal3 [expr {$x_end - 0.2}] $y PB
+    ::fan::place::label Metal3.text [expr {$x_end - 0.2}] $y PB
     lappend pins [list PB Metal3 [expr {$x_end - 0.2}] $y]
 
     # risers up to their tracks
@@ -445,7 +445,7 @@ proc ::fan::core::draw_step {roles rows footer xr ports} {
     ::fan::place::via Metal1 Metal2 $gx [dict get $strap y]
     ::fan::place::box Metal2.drawing [expr {$gx - 0.25}] [expr {[dict get $strap y] - 0.25}] \
         [expr {$gx + 0.25}] [expr {[dict get $strap y] + 0.25}]
-    ::fan::place::port Metal2 $gx [dict get $strap y] GAIN
+    ::fan::place::label Metal2.text $gx [dict get $strap y] GAIN
     lappend pins [list GAIN Metal2 $gx [dict get $strap y]]
 
     # NGB: RG's upper head, the switch's drain and its hold, led over the

@@ -312,8 +312,7 @@ proc ::fan::core::draw_power {rows footer} {
             vline Metal4 $x $y [expr {$low + 0.15}] 0.30
         }
         lassign [lindex $points 0] x
-        ::fan::place::port Metal4 $x [expr {$bottom + 0.3}] $net
-        lappend pins [list $net Metal4 $x [expr {$bottom + 0.3}]]
+        lappend pins [list $net Metal4 $x $low]
     }
 
     # isolbox rings tied to VDD through a Metal2 line and the Metal5 spine
@@ -339,7 +338,7 @@ proc ::fan::core::draw_power {rows footer} {
     }
     rail_vias $left $spine [dict get $footer vss_low] [dict get $footer vss_high]
     ::fan::place::port Metal3 [expr {$left + 2.0}] [expr {[dict get $footer vss_high] - 1.5}] VSS
-    return [dict create pins $pins spine $spine]
+    return [dict create pins $pins spine $spine low [expr {$level + 0.8}]]
 }
 
 # ----------------------------------------------------------------------------

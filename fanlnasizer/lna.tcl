@@ -96,16 +96,16 @@ namespace eval ::fan::lna {
     variable amplifier_n {w 4.0  l 0.5}
     variable amplifier_p {w 4.0  l 0.5}
 
-    # stage cells of the layout, and the cell of each stage
-    variable stage_cells {a input b input c1 cpath l cpath c2 c2 d output}
+    # cells of the layout: the RF core, the bias and the body dividers of
+    # two stages each
+    variable body_cells {a body_ab b body_ab c1 body_cl l body_cl c2 body_cd d body_cd}
     variable cell_titles {
-        input    "input array of the LNA, schematic"
-        cpath    "C path of the LNA, schematic"
-        c2       "stage C2 of the LNA, schematic"
-        output   "output stage and gain step of the LNA, schematic"
         core     "RF core of the LNA, schematic"
-        follower "follower C path of the LNA, schematic"
-        bias     "bias, footer and control of the LNA, schematic"
+        bias     "bias, decoupling and control of the LNA, schematic"
+        body_ab  "body dividers of stages A and B, schematic"
+        body_cl  "body dividers of stages C1 and L, schematic"
+        body_cd  "body dividers of stages C2 and D, schematic"
+        decap    "decoupling of the core rail of the LNA, schematic"
     }
 
     # transmission gates of the body dividers for each scheme.  A long NMOS
@@ -599,46 +599,15 @@ proc ::fan::lna::netlist {design {budget 0}} {
 #  Stage cells
 # ----------------------------------------------------------------------------
 
-# The stage cell that an instance belongs to: the input array (A and B with
-# RF and CIN), the C path (C1 with L, or C1 alone), C2, the output stage
-# (D with RD and the gain step), the follower of a C path of no inversion,
-# and the bias (reference, mirror, footer and control) for the rest.
+# The cell of the layout that an instance belongs to: the RF core for every
+# device with a drain or gate on a signal node (the stages with their
+# dummies, RF, RD, the gain step with its hold resistors), every capacitor
+# with a plate on one, the gate bias resistors of the PMOS and the footer
+# under the NMOS row; the body cell of its stage for a divider, its gate
+# or its bypass; the decoupling cell for the capacitors of VSSS; the bias
+# cell for the rest.
 proc ::fan::lna::cell_of {name} {
-    variable stage_cells
-    set name [string toupper [string trimleft $name X]]
-    foreach {pattern cell} {
-        {^(RF|CIN)\d+$}                     input
-        {^(RD|CGS|RG|CGO|RHB|RHC)\d+$}      output
-        {^MSWG$}                             output
-        {^(MNF|MPF|MPR|MNR|MFP|MNFD|MPFD|MFN)$}  follower
-        {^(CNFB|CPFB|CCFN|CCFP)\d+$}        follower
-        {^RPGF[NP]\d+$}                     follower
-    } {
-        if {[regexp $pattern $name]} {
-            return $cell
-        }
-    }
-    foreach {pattern} {
-        {^M[NP](A|B|C1|L|C2|D)(?:_\w+)?$}
-        {^TG[NP](A|B|C1|L|C2|D)$}
-        {^RPG(A|B|C1|L|C2|D)\d+$}
-        {^CC(A|B|C1|L|C2|D)\d+$}
-        {^CB[NP](A|B|C1|L|C2|D)\d+$}
-        {^R(T|MP|MN|B)(A|B|C1|L|C2|D)\d+$}
-    } {
-        if {[regexp $pattern $name -> first second]} {
-            set stage [expr {[info exists second] && $second ne "" ? $second : $first}]
-            return [dict get $stage_cells [string tolower $stage]]
-        }
-    }
-    return bias
-}
-
-# The RF core or the periphery for an instance: every device with a drain
-# or gate on a signal node (the stages with their dummies, RF, RD, the gain
-# step with its hold resistors), every capacitor with a plate on one, the
-# gate bias resistors of the PMOS and the footer under the NMOS row.
-proc ::fan::lna::core_of {name} {
+    variable body_cells
     set name [string toupper [string trimleft $name X]]
     foreach pattern {
         {^M[NP](A|B|C1|L|C2|D)(_\w+)?$}
@@ -652,13 +621,24 @@ proc ::fan::lna::core_of {name} {
             return core
         }
     }
-    return periphery
+    if {[regexp {^CFT\d+$} $name]} {
+        return decap
+    }
+    foreach pattern {
+        {^TG[NP](A|B|C1|L|C2|D)$}
+        {^CB[NP](A|B|C1|L|C2|D)\d+$}
+        {^R(?:T|MP|MN|B)(A|B|C1|L|C2|D)\d+$}
+    } {
+        if {[regexp $pattern $name -> stage]} {
+            return [dict get $body_cells [string tolower $stage]]
+        }
+    }
+    return bias
 }
 
-# Device lines of the flat netlist grouped by the cell that classify names
-# for each instance, with each cell's ports: the nets it shares with
+# Device lines of the flat netlist grouped by the cell of each instance, with each cell's ports: the nets it shares with
 # another cell or with the ports of lna.
-proc ::fan::lna::partition {design text {classify ::fan::lna::cell_of}} {
+proc ::fan::lna::partition {design text} {
     set ports {RFIN RFOUT EN PD GAIN VDD VSS}
     set cells [dict create]
     set users [dict create]
@@ -666,7 +646,7 @@ proc ::fan::lna::partition {design text {classify ::fan::lna::cell_of}} {
         if {![regexp {^(X\S+)\s} $line -> name]} {
             continue
         }
-        set cell [{*}$classify $name]
+        set cell [cell_of $name]
         dict lappend cells $cell $line
         set words [regexp -all -inline {\S+} $line]
         foreach word [lrange $words 1 end] {
@@ -732,8 +712,7 @@ proc ::fan::lna::run {args} {
     ::fan::write $path $text
     puts "fanlnasizer netlist: wrote $path"
 
-    # stage cells beside the plain netlist, for the split scheme, whose
-    # layout is drawn cell by cell
+    # the cells of the layout beside the plain netlist of the split scheme
     if {!$budget && [dict get $options cells] && [dict get $design bias scheme] eq "split"} {
         set folder [file dirname $path]
         dict for {cell parts} [partition $design $text] {
@@ -741,9 +720,5 @@ proc ::fan::lna::run {args} {
             ::fan::write $cell_path [cell_netlist $design $cell [dict get $parts ports] [dict get $parts lines]]
             puts "fanlnasizer netlist: wrote $cell_path"
         }
-        set parts [dict get [partition $design $text ::fan::lna::core_of] core]
-        set cell_path [file join $folder lna_core.spice]
-        ::fan::write $cell_path [cell_netlist $design core [dict get $parts ports] [dict get $parts lines]]
-        puts "fanlnasizer netlist: wrote $cell_path"
     }
 }

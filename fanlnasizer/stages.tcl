@@ -1,10 +1,8 @@
 # ============================================================================
-#  stages.tcl      placement of the LNA's stage cells
+#  stages.tcl      placement of the LNA's periphery cells
 # ============================================================================
 
 namespace eval ::fan::stages {
-    variable cells {input cpath c2 output bias}
-
     # geometry in um
     variable tile_x       0.80     ;# tile from the enclosure's left edge
     variable tile_y       1.35     ;# tile from the enclosure's bottom edge
@@ -19,24 +17,16 @@ namespace eval ::fan::stages {
     variable cap_gap      3.00
     variable supplies     {VDD VSS VSSS}
 
-    # The device of the input array whose one-sigma threshold offset moves
-    # NF most (the sensitivity table of the mismatch report) sits in the
-    # middle, where both of its tiles have the same neighbours.
-    variable centre MNA
-
-    # The gates of the input array share one bus left of the ladder, so
-    # that the array's gate net never runs on a trunk beside the others.
-    variable bus          X
-    variable bus_gap      1.20     ;# guard ring Activ to the bus
-    variable bus_width    0.40
-    variable block_gap    4.00     ;# bus to its capacitor block
+    # The capacitors of the core's input block stand this far left of the
+    # gate line that their top plates join.
+    variable block_gap    4.00
 }
 
 # ----------------------------------------------------------------------------
 #  Netlist
 # ----------------------------------------------------------------------------
 
-# A stage cell's subcircuit as {name ports devices}, each device a dict of
+# A cell's subcircuit as {name ports devices}, each device a dict of
 # name (without the X), model, nodes and its w, l and ng.
 proc ::fan::stages::read_cell {path} {
     if {![file readable $path]} {
@@ -103,13 +93,11 @@ proc ::fan::stages::read_cell {path} {
 #  Slots of the transistor column
 # ----------------------------------------------------------------------------
 
-# The transistor slots of a cell in column order from the bottom: the
-# tiles gated by X first, as B A A B, then every other transistor in
+# The transistor slots of a cell in column order from the bottom, in
 # netlist order.  A tile's dummies (NAME_L, NAME_R) are drawn with it.
 proc ::fan::stages::slots {devices} {
     set names [lmap device $devices {dict get $device name}]
     set slots {}
-    set array {}
     foreach device $devices {
         set name [dict get $device name]
         if {[dict get $device model] ni {sg13_lv_nmos sg13_lv_pmos}} {
@@ -119,15 +107,9 @@ proc ::fan::stages::slots {devices} {
             continue
         }
         set dummies [expr {"${name}_L" in $names && "${name}_R" in $names}]
-        set slot [dict create device $device dummies $dummies]
-        if {[dict get $device model] eq "sg13_lv_nmos" && [lindex [dict get $device nodes] 1] eq "X"} {
-            lappend array $slot
-        } else {
-            lappend slots $slot
-        }
+        lappend slots [dict create device $device dummies $dummies]
     }
-    variable centre
-    return [concat [common_centroid $array $centre] $slots]
+    return $slots
 }
 
 # Tiles NAME_1 and NAME_2 of each device, the devices in the order of
@@ -246,9 +228,8 @@ proc ::fan::stages::strip_roles {ng dummies} {
 }
 
 # Draws a transistor slot with its enclosure's inner corner at (x, y) and
-# returns its terminals as {net x y} on Metal2.  A gate on the left side
-# leaves its strap at the left end, towards the gate bus.
-proc ::fan::stages::draw_slot {slot size x y {gate_side right}} {
+# returns its terminals as {net x y} on Metal2.
+proc ::fan::stages::draw_slot {slot size x y} {
     variable tile_x
     variable tile_y
     variable ring_ext
@@ -319,11 +300,7 @@ proc ::fan::stages::draw_slot {slot size x y {gate_side right}} {
     ::fan::place::via Metal1 Metal2 $sx [expr {$ty - 0.50}]
     lappend terminals [list $source $sx [expr {$ty - 0.50}]]
     lappend terminals [list $drain [dict get $bar x2] [dict get $bar y]]
-    if {$gate_side eq "left"} {
-        set gx [expr {[dict get $strap x1] + 0.10}]
-    } else {
-        set gx [expr {[dict get $strap x2] - 0.10}]
-    }
+    set gx [expr {[dict get $strap x2] - 0.10}]
     ::fan::place::via Metal1 Metal2 $gx [dict get $strap y]
     lappend terminals [list $gate $gx [dict get $strap y]]
 
@@ -469,12 +446,10 @@ proc ::fan::stages::draw_bank {devices ports x y} {
 #  Cell
 # ----------------------------------------------------------------------------
 
-# Placement records and KLayout netlist of one stage cell: the rppd bank at
-# the bottom, above it the transistor slots in a ladder of guard rings, the
-# Metal3 trunks to the right and the cap_cmim column beyond them.  In the
-# cell that holds the input array, the array's gate net runs on a bus left
-# of the ladder instead of a trunk, with its capacitors in a block beyond
-# it.  Returns a dict of place, klayout, area, the device counts, the
+# Placement records and KLayout netlist of one periphery cell: the rppd
+# bank at the bottom, above it the transistor slots in a ladder of guard
+# rings, the Metal3 trunks to the right and the cap_cmim column beyond
+# them.  Returns a dict of place, klayout, area, the device counts, the
 # outline and the ports as {net layer x y width}.
 proc ::fan::stages::cell {path} {
     variable ring_gap
@@ -484,10 +459,6 @@ proc ::fan::stages::cell {path} {
     variable supply_width
     variable supplies
     variable cap_gap
-    variable bus
-    variable bus_gap
-    variable bus_width
-    variable block_gap
     lassign [read_cell $path] name ports devices
     set ::fan::place::records {}
     set terminals {}
@@ -496,7 +467,7 @@ proc ::fan::stages::cell {path} {
     lassign [draw_bank $devices $ports 0.0 0.0] bank_terminals bank_right bank_top bank_bottom
     lappend terminals {*}$bank_terminals
 
-    # transistor slots in the ladder, the array's gates on the bus side
+    # transistor slots in the ladder
     set slots [slots $devices]
     set sizes [lmap slot $slots {slot_size $slot}]
     set gx1 [expr {-$ring_gap - $ring_width}]
@@ -509,8 +480,7 @@ proc ::fan::stages::cell {path} {
         set outer [expr {$rung + $ring_width + $ring_gap}]
         set x $ext
         set y [expr {$outer + $ext}]
-        set side [expr {[lindex [dict get $slot device nodes] 1] eq $bus ? "left" : "right"}]
-        lappend terminals {*}[draw_slot $slot $size $x $y $side]
+        lappend terminals {*}[draw_slot $slot $size $x $y]
         if {[dict get $size kind] eq "isolbox"} {
             lappend isolboxes [list [dict get $slot device] [expr {[dict get $size inner_w] + 2.0 * $ext}] \
                 [expr {[dict get $size inner_h] + 2.0 * $ext}]]
@@ -530,42 +500,14 @@ proc ::fan::stages::cell {path} {
         set column_top $bank_top
     }
 
-    # capacitors on the bus, those whose lower plate is on no other
-    # device of the cell first, so that they fill the block from its left
-    set bus_caps {}
-    set cap_devices {}
-    foreach device $devices {
-        if {[dict get $device model] ne "cap_cmim"} {
-            continue
-        }
-        if {[lindex [dict get $device nodes] 0] eq $bus} {
-            lappend bus_caps $device
-        } else {
-            lappend cap_devices $device
-        }
-    }
+    # trunks: the ports in their order, then the rest
+    set cap_devices [lmap device $devices {expr {[dict get $device model] eq "cap_cmim" ? $device : [continue]}}]
     set on_terminals [lsort -unique [lmap terminal $terminals {lindex $terminal 0}]]
-    set outer_caps [lmap device $bus_caps {
-        expr {[lindex [dict get $device nodes] 1] in $on_terminals ? [continue] : $device}
-    }]
-    set inner_caps [lmap device $bus_caps {
-        expr {[lindex [dict get $device nodes] 1] in $on_terminals ? $device : [continue]}
-    }]
-    set outer_nets [lsort -unique [lmap device $outer_caps {lindex [dict get $device nodes] 1}]]
-    if {[llength $outer_nets] > 1} {
-        error "$path: the bus capacitors have more than one outer plate net ([join $outer_nets {, }])"
-    }
-
-    # trunks: the ports in their order, then the rest; the bus and the
-    # outer plate net have none
     set nets [lsort -unique [concat $on_terminals \
-        [concat {*}[lmap device [concat $cap_devices $inner_caps] {dict get $device nodes}]]]]
-    set nets [lmap net $nets {expr {$net eq $bus || $net in $outer_nets ? [continue] : $net}}]
+        [concat {*}[lmap device $cap_devices {dict get $device nodes}]]]]
     set ordered [lmap port $ports {expr {$port in $nets ? $port : [continue]}}]
     lappend ordered {*}[lmap net $nets {expr {$net in $ports ? [continue] : $net}}]
-    set missing [lmap port $ports {
-        expr {$port in $nets || $port in $outer_nets || $port eq $bus ? [continue] : $port}
-    }]
+    set missing [lmap port $ports {expr {$port in $nets ? [continue] : $port}}]
     if {[llength $missing]} {
         error "$path: ports [join $missing {, }] reach no device"
     }
@@ -578,50 +520,8 @@ proc ::fan::stages::cell {path} {
     set trunk_end $x
     set spans [dict create]
 
-    # the gate bus left of the ladder, each of its terminals on a Metal2
-    # stub across the guard ring
     set left [expr {min($gx1, -0.2)}]
     set bottom [expr {min($bank_bottom, [lindex $rungs 0]) - 0.6}]
-    set block_top $bottom
-    set bus_x [expr {$gx1 - $bus_gap}]
-    set bus_ys {}
-    foreach terminal [lsearch -all -inline -index 0 $terminals $bus] {
-        lassign $terminal net tx ty
-        ::fan::place::stub $bus_x $tx $ty
-        ::fan::place::via Metal2 Metal3 $bus_x $ty
-        lappend bus_ys $ty
-    }
-    set terminals [lsearch -all -inline -index 0 -not $terminals $bus]
-    set outer_pin {}
-    set bus_pin {}
-    if {[llength $bus_caps]} {
-        if {[llength $bus_ys] == 0} {
-            error "$path: capacitors on $bus, but no device of the cell reaches it"
-        }
-        lassign [draw_block [concat $outer_caps $inner_caps] [llength $outer_caps] $bus_x \
-            [expr {([tcl::mathfunc::min {*}$bus_ys] + [tcl::mathfunc::max {*}$bus_ys]) / 2.0}] \
-            $trunk] strap_ys block_left block_bottom block_top outer_pin lead_ys
-        lappend bus_ys {*}$strap_ys
-        dict for {net ys} $lead_ys {
-            dict lappend spans $net {*}$ys
-        }
-        set left [expr {min($left, $block_left)}]
-        set bottom [expr {min($bottom, $block_bottom)}]
-    }
-    if {[llength $bus_ys]} {
-        set bus_low [expr {[tcl::mathfunc::min {*}$bus_ys] - 0.6}]
-        set bus_high [expr {[tcl::mathfunc::max {*}$bus_ys] + 0.6}]
-        set half [expr {$bus_width / 2.0}]
-        ::fan::place::box Metal3.drawing [expr {$bus_x - $half}] $bus_low [expr {$bus_x + $half}] $bus_high
-        if {$bus in $ports} {
-            ::fan::place::port Metal3 $bus_x [expr {$bus_high - 0.3}] $bus
-            lappend bus_pin [list $bus Metal3 $bus_x $bus_high $bus_width]
-        } else {
-            ::fan::place::label Metal3.text $bus_x [expr {$bus_high - 0.3}] $bus
-        }
-    } elseif {$bus in $ports} {
-        error "$path: port $bus reaches no device"
-    }
 
     # cap_cmim column, plates led to the trunks
     set cap_x [expr {$trunk_end + 2.0}]
@@ -646,7 +546,7 @@ proc ::fan::stages::cell {path} {
         set cap_right [expr {max($cap_right, $cap_x + $w + 0.6)}]
         set cap_y [expr {$cap_y + $l + $cap_gap}]
     }
-    set top [expr {max($column_top, $cap_y, $block_top) + 1.0}]
+    set top [expr {max($column_top, $cap_y) + 1.0}]
 
     # stubs on Metal2 to the trunks
     foreach terminal $terminals {
@@ -677,12 +577,6 @@ proc ::fan::stages::cell {path} {
             ::fan::place::label Metal3.text $x [expr {$high - 0.3}] $net
         }
     }
-    if {[llength $outer_pin]} {
-        lassign $outer_pin net px py
-        ::fan::place::port Metal5 $px $py $net
-        lappend pins [list $net Metal5 $px $py 1.0]
-    }
-    lappend pins {*}$bus_pin
 
     set right $cap_right
     set area [expr {($right - $left) * ($top - $bottom)}]
@@ -837,20 +731,24 @@ proc ::fan::stages::klayout_netlist {path name ports devices isolboxes} {
 # ----------------------------------------------------------------------------
 
 proc ::fan::place::run {args} {
-    variable ::fan::stages::cells
+    variable ::fan::assemble::periphery
     set options [::fan::options $args {-cells "" -sch sch -out build/layout -gds build/gds} \
         "place ?-cells LIST? ?-sch DIR? ?-out DIR? ?-gds DIR?"]
     set chosen [dict get $options cells]
     if {$chosen eq ""} {
-        set chosen $cells
+        set chosen $periphery
     }
     set results [dict create]
     foreach cell $chosen {
-        if {$cell ni $cells} {
-            error "no stage cell '$cell' (cells: [join $cells {, }])"
+        if {$cell ni $periphery} {
+            error "no periphery cell '$cell' (cells: [join $periphery {, }])"
         }
         set path [file join [dict get $options sch] lna_$cell.spice]
-        set result [::fan::stages::cell $path]
+        if {$cell eq "decap"} {
+            set result [::fan::assemble::decap $path]
+        } else {
+            set result [::fan::stages::cell $path]
+        }
         dict set results $cell $result
         set place [file join [dict get $options out] lna_$cell.place]
         set klayout [file join [dict get $options sch] lna_${cell}_klayout.spice]
@@ -861,25 +759,25 @@ proc ::fan::place::run {args} {
             [dict get $result width] [dict get $result height] [dict get $result area]]
     }
 
-    # the RF core beside the stage cells
+    # the RF core, then the whole LNA around it
     if {[dict get $options cells] eq ""} {
         set path [file join [dict get $options sch] lna_core.spice]
-        set result [::fan::core::cell $path [::fan::core::choose $path specs/lna_sizes.spec]]
-        ::fan::write [file join [dict get $options out] lna_core.place] [dict get $result place]
-        ::fan::write [file join [dict get $options sch] lna_core_klayout.spice] [dict get $result klayout]
+        set core [::fan::core::cell $path [::fan::core::choose $path specs/lna_sizes.spec]]
+        ::fan::write [file join [dict get $options out] lna_core.place] [dict get $core place]
+        ::fan::write [file join [dict get $options sch] lna_core_klayout.spice] [dict get $core klayout]
         puts [format "fanlnasizer place: lna_core    %3d devices, array %s, %2d isolboxes, %.1f x %.1f um, %.0f um2" \
-            [dict get $result devices] [dict get $result order] [dict get $result isolboxes] \
-            [dict get $result width] [dict get $result height] [dict get $result area]]
-    }
+            [dict get $core devices] [dict get $core order] [dict get $core isolboxes] \
+            [dict get $core width] [dict get $core height] [dict get $core area]]
 
-    # the whole LNA, once every stage cell is placed
-    if {[llength $chosen] == [llength $cells]} {
-        set result [::fan::assemble::lna $results [dict get $options gds]]
+        set result [::fan::assemble::lna $core $results [dict get $options gds]]
         ::fan::write [file join [dict get $options out] lna.place] [dict get $result place]
         ::fan::write [file join [dict get $options sch] lna_klayout.spice] \
             [::fan::assemble::klayout_netlist [file join [dict get $options sch] lna.spice] \
-                [lmap cell $cells {dict get $results $cell klayout}]]
+                [concat [list [dict get $core klayout]] [lmap cell $periphery {dict get $results $cell klayout}]]]
         puts [format "fanlnasizer place: lna          %.1f x %.1f um, %.0f um2" \
             [dict get $result width] [dict get $result height] [dict get $result area]]
+        foreach part [dict get $result parts] {
+            puts [format "fanlnasizer place:   %-12s %8.0f um2" {*}$part]
+        }
     }
 }

@@ -173,6 +173,8 @@ class Cell:
         self.pwell = (chip - self.raw("PWell.block") - nwell - digisub_gap).merged()
         self.nwell = nwell.merged()
         self.nbulay = nbulay.merged()
+        self.passive = activ.is_empty() and gatpoly.is_empty() and nwell.is_empty() \
+            and nbulay.is_empty()
         nactiv = activ - psd - self.raw("nSD.block")
         pactiv = activ & psd
         self.nplus = (nactiv & self.pwell).merged()
@@ -596,6 +598,16 @@ def check_cell(gds, name, table, options):
     try:
         cell = Cell(gds, name, table)
         results = []
+        device_checks = [check for check in options.checks if check in DEFAULT_CHECKS]
+        if name in options.passive and device_checks:
+            # a cell of capacitors and wiring alone has no ring, tie or N+
+            # to judge, which holds only while it draws no device layer
+            if not cell.passive:
+                raise CheckError("listed as passive, but the cell draws Activ, GatPoly, NWell or nBuLay")
+            results.append(("%s: no Activ, GatPoly, NWell or nBuLay in this passive cell, nothing to judge"
+                            % ", ".join(device_checks), []))
+            options = argparse.Namespace(**vars(options))
+            options.checks = [check for check in options.checks if check not in DEFAULT_CHECKS]
         if "rings" in options.checks:
             results.append(check_rings(cell, options.vss))
         if "isolbox" in options.checks:
@@ -660,8 +672,10 @@ def main():
     parser.add_argument("--vdd", default="VDD")
     parser.add_argument("--limit", type=float, default=20.0, help="LU.b distance in um")
     parser.add_argument("--lyp", default=lyp.default_path())
+    parser.add_argument("--passive", default="", help="cells of capacitors and wiring alone, comma-separated")
     options = parser.parse_args()
     options.checks = [check for check in options.checks.split(",") if check]
+    options.passive = [cell for cell in options.passive.split(",") if cell]
 
     # inputs
     try:

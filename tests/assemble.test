@@ -6,12 +6,17 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set ::python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
 
-# The five stage cells of the committed netlists, as 'fanlnasizer place'
-# draws them.
-proc stage_results {} {
+# The core and the periphery cells of the committed netlists, as
+# 'fanlnasizer place' draws them.
+proc periphery_results {} {
     set results [dict create]
-    foreach cell $::fan::stages::cells {
-        dict set results $cell [::fan::stages::cell [file join $::test_root sch lna_$cell.spice]]
+    foreach cell $::fan::assemble::periphery {
+        set path [file join $::test_root sch lna_$cell.spice]
+        if {$cell eq "decap"} {
+            dict set results $cell [::fan::assemble::decap $path]
+        } else {
+            dict set results $cell [::fan::stages::cell $path]
+        }
     }
     return $results
 }
@@ -28,7 +33,8 @@ proc records_of {place kind} {
     return $found
 }
 
-set ::stage_results [stage_results]
+set ::stage_results [periphery_results]
+set ::core [::fan::core::cell [file join $::test_root sch lna_core.spice] ABBA]
 
 # ----------------------------------------------------------------------------
 #  Channel
@@ -64,8 +70,8 @@ test clash-heights {risers on the same x clash only when their heights come with
 #  Top cell
 # ----------------------------------------------------------------------------
 
-test lna-pins {RFIN at the left edge on Metal5, RFOUT at the right edge, the controls and supplies at the left edge, every pin once} -body {
-    set result [::fan::assemble::lna $::stage_results build/gds]
+test lna-pins {RFIN at the left edge on Metal5, RFOUT where the core leaves it, the controls and VSS at the left edge, VDD on TopMetal2, every pin once} -body {
+    set result [::fan::assemble::lna $::core $::stage_results build/gds]
     lassign [dict get $result outline] left bottom right top
     set pins {}
     foreach record [records_of [dict get $result place] label] {
@@ -76,56 +82,83 @@ test lna-pins {RFIN at the left edge on Metal5, RFOUT at the right edge, the con
         }
     }
     lsort -index 0 $pins
-} -result {{EN Metal4 left} {GAIN Metal4 left} {PD Metal4 left} {RFIN Metal5 left} {RFOUT Metal4 right} {VDD Metal4 left} {VSS Metal4 left}}
+} -result {{EN Metal4 left} {GAIN Metal4 left} {PD Metal4 left} {RFIN Metal5 left} {RFOUT Metal3 inside} {VDD TopMetal2 inside} {VSS Metal4 left}}
 
-test lna-cells {each stage cell is placed once, the row mirrored onto the channel and the bias cell below it} -body {
-    set result [::fan::assemble::lna $::stage_results build/gds]
+test lna-cells {the core once at the origin, each periphery cell once under it, none mirrored} -body {
+    set result [::fan::assemble::lna $::core $::stage_results build/gds]
     lmap record [records_of [dict get $result place] inst] {
-        list [lindex $record 1] [lindex $record 6] [expr {[lindex $record 4] > 0 ? "above" : "below"}]
+        list [lindex $record 1] [lindex $record 6] [expr {[lindex $record 4] >= 0 ? "core" : "below"}]
     }
-} -result {{lna_input 1 above} {lna_cpath 1 above} {lna_c2 1 above} {lna_output 1 above} {lna_bias 0 below}}
+} -result {{lna_core 0 core} {lna_body_ab 0 below} {lna_body_cl 0 below} {lna_body_cd 0 below} {lna_decap 0 below} {lna_bias 0 below}}
 
 test lna-tracks {every net shared by the cells has a track of its own, the supplies 3 um wide} -body {
-    set result [::fan::assemble::lna $::stage_results build/gds]
+    set result [::fan::assemble::lna $::core $::stage_results build/gds]
     set tracks [dict get $result tracks]
     set heights [lsort -unique [lmap {net track} $tracks {lindex $track 0}]]
     list [expr {[llength $heights] == [dict size $tracks]}] \
-        [lmap net {VDD VSS VSSS Y} {lindex [dict get $tracks $net] 1}]
-} -result {1 {3.0 3.0 3.0 0.5}}
+        [lmap net {VDD VSS VSSS BNA PB} {lindex [dict get $tracks $net] 1}]
+} -result {1 {3.0 3.0 3.0 0.5 0.5}}
 
-test lna-missing-cell {a missing stage cell fails} -body {
-    ::fan::assemble::lna [dict remove $::stage_results c2] build/gds
-} -returnCodes error -result {the lna cell needs the stage cell lna_c2}
+test lna-area-parts {the parts and the space between them add up to the bounding box, the space not negative} -body {
+    set result [::fan::assemble::lna $::core $::stage_results build/gds]
+    set sum [::tcl::mathop::+ {*}[lmap part [dict get $result parts] {lindex $part 1}]]
+    set space [lindex [lsearch -inline -index 0 [dict get $result parts] space] 1]
+    list [expr {abs($sum - [dict get $result area]) < 1e-6 * [dict get $result area]}] [expr {$space >= 0}] \
+        [lmap part [dict get $result parts] {lindex $part 0}]
+} -result {1 1 {lna_core lna_body_ab lna_body_cl lna_body_cd lna_decap lna_bias channel space}}
 
-test lna-missing-pin {a pin of lna that no stage cell reaches fails} -body {
+test lna-missing-cell {a missing periphery cell fails} -body {
+    ::fan::assemble::lna $::core [dict remove $::stage_results decap] build/gds
+} -returnCodes error -result {the lna cell needs the periphery cell lna_decap}
+
+test lna-missing-pin {a pin of lna that no cell reaches fails} -body {
     set results $::stage_results
     set pins [dict get $results bias pins]
     dict set results bias pins [lsearch -all -inline -index 0 -not $pins EN]
-    ::fan::assemble::lna $results build/gds
-} -returnCodes error -result {no stage cell reaches the pins EN of lna}
+    ::fan::assemble::lna $::core $results build/gds
+} -returnCodes error -result {no cell reaches the pins EN of lna}
 
-test lna-inner-pin {a Metal3 port inside a cell, off its edge, fails} -body {
+test lna-inner-pin {a Metal3 port inside a periphery cell, off its top edge, fails} -body {
     set results $::stage_results
-    set pins [dict get $results cpath pins]
+    set pins [dict get $results body_cl pins]
     lset pins 0 3 [expr {[lindex $pins 0 3] - 5.0}]
-    dict set results cpath pins $pins
-    ::fan::assemble::lna $results build/gds
-} -returnCodes error -match glob -result {lna_cpath leaves * on Metal3 inside the cell, not at its edge}
+    dict set results body_cl pins $pins
+    ::fan::assemble::lna $::core $results build/gds
+} -returnCodes error -match glob -result {lna_body_cl leaves * inside the cell, not on Metal3 at its top edge}
 
-test lna-no-offset {no offset of the bias cell within the search fails} -body {
-    set steps $::fan::assemble::bias_steps
-    set ::fan::assemble::bias_steps 0
-    set status [catch {::fan::assemble::lna $::stage_results build/gds} message]
-    set ::fan::assemble::bias_steps $steps
+test lna-core-inner-pin {a pin of the core off its lower and right edges fails} -body {
+    set changed $::core
+    set pins [dict get $changed pins]
+    set k [lsearch -index 0 $pins ENI]
+    lset pins $k 3 [expr {[lindex $pins $k 3] + 5.0}]
+    dict set changed pins $pins
+    ::fan::assemble::lna $changed $::stage_results build/gds
+} -returnCodes error -result {lna_core leaves ENI on Metal4 inside the core, not at its lower or right edge}
+
+test lna-core-exits-close {two exits of the core closer than the riser space fail, naming both} -body {
+    set changed $::core
+    set pins [dict get $changed pins]
+    set eni [lsearch -index 0 $pins ENI]
+    set vsss [lsearch -index 0 $pins VSSS]
+    lset pins $eni 2 [expr {[lindex $pins $vsss 2] + 0.5}]
+    dict set changed pins $pins
+    ::fan::assemble::lna $changed $::stage_results build/gds
+} -returnCodes error -match glob -result {the core's risers of * and * come too close at x = *}
+
+test lna-no-offset {no offset of a periphery cell within the search fails} -body {
+    set steps $::fan::assemble::cell_steps
+    set ::fan::assemble::cell_steps 0
+    set status [catch {::fan::assemble::lna $::core $::stage_results build/gds} message]
+    set ::fan::assemble::cell_steps $steps
     list $status $message
-} -result {1 {no offset of lna_bias within 0.0 um keeps its risers clear of the row's}}
+} -result {1 {no offset of lna_body_ab within 0.0 um keeps its risers clear of the others}}
 
-test lna-risers-clear {no riser of the bias cell comes near a riser of the row} -body {
-    set result [::fan::assemble::lna $::stage_results build/gds]
+test lna-risers-clear {no vertical Metal3 riser of the top cell comes near another} -body {
+    set result [::fan::assemble::lna $::core $::stage_results build/gds]
     set risers {}
     foreach record [records_of [dict get $result place] box] {
         lassign $record - layer x1 y1 x2 y2
-        if {$layer eq "Metal3.drawing"} {
+        if {$layer eq "Metal3.drawing" && $y2 - $y1 > $x2 - $x1} {
             lappend risers [list [expr {($x1 + $x2) / 2.0}] [expr {$x2 - $x1}] $y1 $y2]
         }
     }
@@ -137,8 +170,58 @@ test lna-risers-clear {no riser of the bias cell comes near a riser of the row} 
             }
         }
     }
-    list [expr {[llength $risers] > 30}] $clashes
+    list [expr {[llength $risers] > 40}] $clashes
 } -result {1 0}
+
+test lna-vdd-both-ends {the TopMetal2 strap meets the core's VDD rail at both of its ends} -body {
+    set result [::fan::assemble::lna $::core $::stage_results build/gds]
+    lassign [dict get $::core vdd] x1 y1 x2 y2
+    set xs [lmap record [records_of [dict get $result place] via] {
+        lassign $record - from to x y
+        expr {$from eq "TopMetal1" && $to eq "TopMetal2" ? $x : [continue]}
+    }]
+    list [expr {abs([tcl::mathfunc::min {*}$xs] - $x1) < 1.5}] [expr {abs([tcl::mathfunc::max {*}$xs] - $x2) < 1.5}]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
+#  DC nets between the core and the periphery
+# ----------------------------------------------------------------------------
+
+test dc-only-body {a body, a supply and the bias reach the core from the periphery} -body {
+    ::fan::assemble::dc_only {RFIN BNA VSSS PB} body_ab {BNA VSSS PB PD}
+} -result {}
+
+test dc-only-signal {a periphery net on a signal net of the core fails, naming the cell and the net} -body {
+    ::fan::assemble::dc_only {RFIN BNA S VSSS} bias {VDD S}
+} -returnCodes error -result {lna_bias reaches the signal net S of lna_core}
+
+test dc-only-signal-order {the first signal net of the periphery cell is named, whatever the core's order} -body {
+    list [catch {::fan::assemble::dc_only {Y X} bias {X Y}} one] $one \
+        [catch {::fan::assemble::dc_only {X Y} bias {Y X}} two] $two
+} -result {1 {lna_bias reaches the signal net X of lna_core} 1 {lna_bias reaches the signal net Y of lna_core}}
+
+test lna-signal-net {the placer fails when a periphery cell reaches a signal net of the core, naming both} -body {
+    set results $::stage_results
+    set pins [dict get $results decap pins]
+    lappend pins [list RFIN Metal3 [lindex $pins 0 2] [lindex $pins 0 3] 0.4]
+    dict set results decap pins $pins
+    ::fan::assemble::lna $::core $results build/gds
+} -returnCodes error -result {lna_decap reaches the signal net RFIN of lna_core}
+
+# ----------------------------------------------------------------------------
+#  Decoupling cell
+# ----------------------------------------------------------------------------
+
+test decap-cell {the four capacitors of VSSS in two columns, VSSS and VSS at the top edge on Metal3} -body {
+    set result [::fan::assemble::decap [file join $::test_root sch lna_decap.spice]]
+    lassign [dict get $result outline] - - - top
+    list [llength [records_of [dict get $result place] pcell]] \
+        [lmap pin [dict get $result pins] {list [lindex $pin 0] [lindex $pin 1] [expr {abs([lindex $pin 3] - $top) < 1e-6}]}]
+} -result {4 {{VSSS Metal3 1} {VSS Metal3 1}}}
+
+test decap-not-cap {a decoupling cell with a device other than a capacitor fails} -body {
+    ::fan::assemble::decap [file join $::cases core_orphan.spice]
+} -returnCodes error -match glob -result {*core_orphan.spice: * is no cap_cmim}
 
 # ----------------------------------------------------------------------------
 #  Instances in place.py
@@ -184,22 +267,6 @@ test inst-garbled-gds {an inst of a file that is no GDS fails} -body {
     list $status [string match "*cannot read tests/cases/place_sub.place*" $output]
 } -result {1 1}
 
-test lna-extra-pin {a pin off Metal3 that is no pin of lna fails, naming its cell} -body {
-    set changed $::stage_results
-    set pins [dict get $changed cpath pins]
-    lappend pins {SPARE Metal5 0.0 0.0 1.0}
-    dict set changed cpath pins $pins
-    ::fan::assemble::lna $changed build/gds
-} -returnCodes error -result {lna_cpath leaves SPARE on Metal5, which is no pin of lna}
-
-test lna-bias-inner-pin {a pin of the bias cell off its edge fails before the bias cell is placed} -body {
-    set changed $::stage_results
-    set pins [dict get $changed bias pins]
-    lset pins 0 3 [expr {[lindex $pins 0 3] - 5.0}]
-    dict set changed bias pins $pins
-    ::fan::assemble::lna $changed build/gds
-} -returnCodes error -match glob -result {lna_bias leaves * inside the cell, not on Metal3 at its edge}
-
 test inst-short {a short inst record fails} -body {
     lassign [place_case place_top_short] status output
     list $status [string match "*inst needs a cell, a GDS, x, y, a rotation and a mirror flag*" $output]
@@ -209,9 +276,9 @@ test inst-short {a short inst record fails} -body {
 #  KLayout netlist of lna
 # ----------------------------------------------------------------------------
 
-test klayout-netlist {the KLayout netlist of lna holds the LNA's ports, every device of its netlist and one isolbox for each NMOS tile} -body {
+test klayout-netlist {the KLayout netlist of lna holds the LNA's ports, every device of its netlist and one isolbox for each NMOS on its own body} -body {
     set text [::fan::assemble::klayout_netlist [file join $::test_root sch lna.spice] \
-        [lmap cell $::fan::stages::cells {dict get $::stage_results $cell klayout}]]
+        [concat [list [dict get $::core klayout]] [lmap cell $::fan::assemble::periphery {dict get $::stage_results $cell klayout}]]]
     set devices 0
     set isolboxes 0
     foreach line [split $text "\n"] {
@@ -230,7 +297,7 @@ test klayout-netlist-missing {a missing LNA netlist fails} -body {
 } -returnCodes error -match glob -result {*no_such.spice: cannot read the LNA netlist}
 
 test klayout-netlist-no-subckt {an LNA netlist without .subckt lna fails} -body {
-    ::fan::assemble::klayout_netlist [file join $::cases stages_bus.spice] {}
-} -returnCodes error -match glob -result {*stages_bus.spice: no .subckt lna}
+    ::fan::assemble::klayout_netlist [file join $::cases core_orphan.spice] {}
+} -returnCodes error -match glob -result {*core_orphan.spice: no .subckt lna}
 
 cleanupTests

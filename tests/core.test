@@ -352,21 +352,23 @@ test core-netlist-garbled {a device line without its model fails, naming the dev
 #  Netlist cut and order choice
 # ----------------------------------------------------------------------------
 
-test core-of-devices {the core takes the signal-path devices, the gate pairs and the footer, and leaves the dividers and the bias} -body {
-    lmap name {XMNA_1_L XCIN3 XRPGD2 XMFT1 XMSWG XRHC2 XCGO1 XRTA1 XTGNA XMNEN1 XCFT1 XCBNA1 XMDP} {
-        ::fan::lna::core_of $name
+test core-of-devices {the core takes the signal-path devices, the gate pairs and the footer; the dividers go to their body cells, VSSS's capacitors to the decoupling cell and the rest to the bias} -body {
+    lmap name {XMNA_1_L XCIN3 XRPGD2 XMFT1 XMSWG XRHC2 XCGO1 XRTA1 XTGNA XRBL2 XTGPC2 XCBPD1 XMNEN1 XCFT1 XCBNA1 XMDP XCPB1} {
+        ::fan::lna::cell_of $name
     }
-} -result {core core core core core core core periphery periphery periphery periphery periphery periphery}
+} -result {core core core core core core core body_ab body_ab body_cl body_cd body_cd bias decap body_ab bias bias}
 
-test core-cut-covers {the core and the periphery together hold every device of the LNA, and the core's ports are its nets that the periphery shares} -body {
+test core-cut-covers {the core and the periphery cells together hold every device of the LNA, and the core's ports are its nets that the periphery shares} -body {
     set design [::fan::lna::design [file join $::test_root specs lna_sizes.spec]]
     set text [::fan::lna::netlist $design 0]
-    set parts [::fan::lna::partition $design $text ::fan::lna::core_of]
+    set parts [::fan::lna::partition $design $text]
     set all [regexp -all -line {^X\S+\s} $text]
-    set core [llength [dict get $parts core lines]]
-    set periphery [llength [dict get $parts periphery lines]]
-    list [expr {$core + $periphery == $all}] [lsort [dict get $parts core ports]]
-} -result {1 {BNA BNB BNC1 BNC2 BND BNL BPA BPB BPC1 BPC2 BPD BPL ENI GAIN PB RFIN RFOUT VDD VSS VSSS}}
+    set held 0
+    dict for {cell part} $parts {
+        incr held [llength [dict get $part lines]]
+    }
+    list [expr {$held == $all}] [lsort [dict keys $parts]] [lsort [dict get $parts core ports]]
+} -result {1 {bias body_ab body_cd body_cl core decap} {BNA BNB BNC1 BNC2 BND BNL BPA BPB BPC1 BPC2 BPD BPL ENI GAIN PB RFIN RFOUT VDD VSS VSSS}}
 
 # The order with more room under S and Y, from the committed sizing: ABBA
 # leaves -10.10 fF against -10.75 fF of BAAB.

@@ -52,18 +52,37 @@ test layout-sfbb-inv {sfbb_inv passes every check, one ladder around both wells}
         $ties [expr {$distance <= 20.0}] [lindex [split $output "\n"] end]
 } -result {0 {{guard rings: 1 closed ring (1 tied to VSS) around 1 isolbox and 1 PMOS n-well}} {{isolbox rings: 1 isolbox, 1 ring tap checked against VDD}} {1 tie outside nBuLay counted (1 in nBuLay and 0 without Cont not counted)} 1 {check_layout: sfbb_inv: passed}}
 
-test layout-project-config {the sign-off configuration checks each cell with a layout} -body {
-    lassign [check_layout signoff/lna.toml] status output
+test layout-project-config {the sign-off configuration checks each cell with a layout, the decoupling cell as passive} -body {
+    lassign [check_layout signoff/lna.toml --passive lna_decap] status output
     list $status [lines_with $output "not checked"] [llength [lines_with $output "passed"]]
 } -result {0 {} 8}
 
-test layout-stage-cells {every isolbox of the input array is guarded and tied, and the bias cell has none to tie} -body {
-    lassign [check_layout --gds [file join $::test_root build gds lna_input.gds] --cell lna_input] status output
+test layout-core-cells {every isolbox of the core is guarded and tied, and the bias cell has none to tie} -body {
+    lassign [check_layout --gds [file join $::test_root build gds lna_core.gds] --cell lna_core] status output
     lassign [check_layout --gds [file join $::test_root build gds lna_bias.gds] --cell lna_bias --checks isolbox] \
         bias_status bias_output
     list $status [lines_with $output "guard rings:"] [lines_with $output "isolbox rings:"] \
         $bias_status [lines_with $bias_output "isolbox rings:"]
-} -result {0 {{guard rings: 1 closed ring (1 tied to VSS) around 6 isolboxes and 4 PMOS n-wells}} {{isolbox rings: 6 isolboxes, 6 ring taps checked against VDD}} 0 {{isolbox rings: no isolbox in the cell, none to tie}}}
+} -result {0 {{guard rings: 1 closed ring (1 tied to VSS) around 8 isolboxes and 6 PMOS n-wells}} {{isolbox rings: 8 isolboxes, 8 ring taps checked against VDD}} 0 {{isolbox rings: no isolbox in the cell, none to tie}}}
+
+# A cell of capacitors and wiring alone passes the device checks only when
+# it is listed as passive and draws no device layer.
+test layout-passive-listed {the decoupling cell listed as passive has nothing to judge and passes} -body {
+    lassign [check_layout --gds [file join $::test_root build gds lna_decap.gds] --cell lna_decap \
+        --passive lna_decap] status output
+    list $status [lines_with $output "nothing to judge"] [lindex [split $output "\n"] end]
+} -result {0 {{rings, isolbox, lub: no Activ, GatPoly, NWell or nBuLay in this passive cell, nothing to judge}} {check_layout: lna_decap: passed}}
+
+test layout-passive-unlisted {the decoupling cell not listed as passive cannot be checked and fails} -body {
+    lassign [check_layout --gds [file join $::test_root build gds lna_decap.gds] --cell lna_decap] status output
+    list $status [lines_with $output "cannot check"]
+} -result {1 {{cannot check: no isolbox and no PMOS n-well to guard}}}
+
+test layout-passive-devices {a cell listed as passive that draws devices fails} -body {
+    lassign [check_layout --gds [file join $::test_root build gds lna_body_ab.gds] --cell lna_body_ab \
+        --passive lna_body_ab] status output
+    list $status [lines_with $output "cannot check"]
+} -result {1 {{cannot check: listed as passive, but the cell draws Activ, GatPoly, NWell or nBuLay}}}
 
 test layout-good-case {the hand-drawn good case passes every check} -body {
     lassign [check_case good] status output

@@ -320,14 +320,14 @@ test gain-switch {the gain-step switch is an NMOS between two nets that rppd hol
 } -result {2 {sg13_lv_nmos {NGB GAIN NGC VSS}}}
 
 # ----------------------------------------------------------------------------
-#  Stage cells
+#  Cells of the layout
 # ----------------------------------------------------------------------------
 
 proc stage_cells {} {
-    return {input cpath c2 output bias}
+    return {core bias body_ab body_cl body_cd decap}
 }
 
-test cells-committed {every committed stage-cell netlist equals what the tool writes now} -body {
+test cells-committed {every committed cell netlist equals what the tool writes now} -body {
     built
     set result {}
     foreach cell [stage_cells] {
@@ -339,7 +339,7 @@ test cells-committed {every committed stage-cell netlist equals what the tool wr
     set result
 } -result {}
 
-test cells-cover {the stage cells hold every device of the flat netlist once} -body {
+test cells-cover {the core and the periphery cells hold every device of the flat netlist once} -body {
     set flat [lsort [lmap device [devices [built]] {lindex $device 0}]]
     set parts {}
     foreach cell [stage_cells] {
@@ -348,16 +348,16 @@ test cells-cover {the stage cells hold every device of the flat netlist once} -b
     expr {[lsort $parts] eq $flat}
 } -result 1
 
-test cells-ports {a stage cell's ports are the nets it shares: X stays inside the input array} -body {
+test cells-ports {a cell's ports are the nets it shares: every signal node stays inside the core} -body {
     set design [::fan::lna::design specs/lna_sizes.spec]
     set parts [::fan::lna::partition $design [text_of [built]]]
-    list [expr {"X" in [dict get $parts input ports]}] [expr {"Y" in [dict get $parts input ports]}] \
-        [dict get $parts c2 ports]
-} -result {0 1 {PD VDD VSS PB PDB S VSSS Z}}
+    list [lmap net {X Y Z S} {expr {$net in [dict get $parts core ports]}}] \
+        [dict get $parts body_cd ports] [dict get $parts decap ports]
+} -result {{0 0 0 0} {PD VDD VSS BNC2 BND BPC2 BPD PDB} {VSS VSSS}}
 
-# The stage cells wired as the flat cell, under the same testbench, give
-# the same figures.
-test cells-assembled {the stage cells assembled give the figures of the flat netlist at tt} -body {
+# The cells wired as the flat cell, under the same testbench, give the
+# same figures.
+test cells-assembled {the core and the periphery cells assembled give the figures of the flat netlist at tt} -body {
     set folder [scratch lna_assembled]
     set design [::fan::lna::design specs/lna_sizes.spec]
     set parts [::fan::lna::partition $design [text_of [built]]]

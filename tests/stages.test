@@ -57,7 +57,7 @@ test centroid-no-centre {without a centre device the first one is outside: A B B
     slot_names [::fan::stages::common_centroid [lmap name {MNA_1 MNB_1 MNB_2 MNA_2} {tile $name}]]
 } -result {MNA_1 MNB_1 MNB_2 MNA_2}
 
-test slots-chain {the tiles gated by X come first as B A A B, dummies go with their tile} -body {
+test slots-chain {the transistors in netlist order, dummies go with their tile} -body {
     lassign [::fan::stages::read_cell [file join $::cases stages_chain.spice]] name ports devices
     set slots [::fan::stages::slots $devices]
     list [slot_names $slots] [lmap slot $slots {dict get $slot dummies}]
@@ -122,19 +122,19 @@ test cell-unused-port {a port that reaches no device fails} -body {
     ::fan::stages::cell [file join $::cases stages_ports.spice]
 } -returnCodes error -match glob -result {*stages_ports.spice: ports SPARE reach no device}
 
-test place-unknown-cell {a cell that is no stage cell fails} -body {
+test place-unknown-cell {a cell that is no periphery cell fails} -body {
     lassign [run_tool place -cells nokit -out [scratch stages_unknown]] status output
-    list $status [string match "*no stage cell 'nokit'*" $output]
+    list $status [string match "*no periphery cell 'nokit'*" $output]
 } -result {1 1}
 
-# The drawn input array, read from the placement that the GDS is made of,
-# against the sizing file: each device's active width summed over its
+# The drawn input array in the core, read from the placement that the GDS
+# is made of, against the sizing file: each device's active width summed over its
 # tiles, without the dummy fingers, and its finger count.
 test drawn-input-array {the drawn widths and fingers of A and B match specs/lna_sizes.spec} -body {
     set folder [scratch stages_drawn]
-    run_tool place -cells input -out $folder
+    run_tool place -out $folder -gds [file join $folder gds]
     set design [::fan::lna::design specs/lna_sizes.spec]
-    set handle [open [file join $folder lna_input.place]]
+    set handle [open [file join $folder lna_core.place]]
     set drawn [dict create]
     foreach line [split [read $handle] "\n"] {
         if {![regexp {^pcell (M[NP][AB])\S* (nmos|pmos) \S+ \S+ \S+ w=([0-9.]+)u l=\S+ ng=(\d+)$} $line -> name cell w ng]} {
@@ -157,62 +157,60 @@ test drawn-input-array {the drawn widths and fingers of A and B match specs/lna_
 } -result {{MNA 1 1} {MPA 1 1} {MNB 1 1} {MPB 1 1}}
 
 # ----------------------------------------------------------------------------
-#  Kit's KLayout LVS of the input array
+#  Kit's KLayout LVS of the core
 # ----------------------------------------------------------------------------
 
 set ::script [file join $::test_root layout lvs_klayout.sh]
 
-# Runs the LVS script on lna_input; returns {status last-line}.
+# Runs the LVS script on lna_core; returns {status last-line}.
 proc run_lvs {args} {
     set here [pwd]
     cd $::test_root
-    set status [catch {exec bash $::script lna_input {*}$args 2>@1} output]
+    set status [catch {exec bash $::script lna_core {*}$args 2>@1} output]
     cd $here
     regsub {\nchild process exited abnormally$} $output {} output
     return [list $status [lindex [split [string trim $output] "\n"] end]]
 }
 
-# A copy of the KLayout netlist of lna_input with one edit of its lines.
+# A copy of the KLayout netlist of lna_core with one edit of its lines.
 proc edited_netlist {name pattern replacement} {
-    set handle [open [file join $::test_root sch lna_input_klayout.spice]]
+    set handle [open [file join $::test_root sch lna_core_klayout.spice]]
     set text [read $handle]
     close $handle
     set count [regsub -line -- $pattern $text $replacement text]
     if {$count != 1} {
         error "edit '$pattern' matched $count lines"
     }
-    set path [file join [scratch stages_lvs_$name] lna_input_klayout.spice]
+    set path [file join [scratch stages_lvs_$name] lna_core_klayout.spice]
     ::fan::write $path $text
     return $path
 }
 
-test lvs-input-match {the input array matches its KLayout netlist} -body {
+test lvs-core-match {the core matches its KLayout netlist} -body {
     run_lvs
-} -result {0 {lvs_klayout: lna_input: netlists match}}
+} -result {0 {lvs_klayout: lna_core: netlists match}}
 
-test lvs-input-half-width {a tile of A at half its width does not match} -body {
-    set handle [open sch/lna_input_klayout.spice]
+test lvs-core-half-width {a tile of A at half its width does not match} -body {
+    set handle [open sch/lna_core_klayout.spice]
     set text [read $handle]
     close $handle
     if {![regexp -line {^MMNA_1 .* w=([0-9.]+)u} $text -> width]} {
-        error "no tile MNA_1 in sch/lna_input_klayout.spice"
+        error "no tile MNA_1 in sch/lna_core_klayout.spice"
     }
-    run_lvs build/gds/lna_input.gds [edited_netlist half "^(MMNA_1 .*) w=[string map {. \\.} $width]u" \
+    run_lvs build/gds/lna_core.gds [edited_netlist half "^(MMNA_1 .*) w=[string map {. \\.} $width]u" \
         "\\1 w=[format %g [expr {$width / 2.0}]]u"]
-} -match glob -result {1 {lvs_klayout: lna_input: netlists do not match*}}
+} -match glob -result {1 {lvs_klayout: lna_core: netlists do not match*}}
 
-test lvs-input-no-isolbox {the netlist without the isolbox of a tile of A does not match} -body {
-    run_lvs build/gds/lna_input.gds [edited_netlist isolbox {^DISO_MNA_1 .*$} {}]
-} -match glob -result {1 {lvs_klayout: lna_input: netlists do not match*}}
+test lvs-core-no-isolbox {the netlist without the isolbox of a tile of A does not match} -body {
+    run_lvs build/gds/lna_core.gds [edited_netlist isolbox {^DISO_MNA_1 .*$} {}]
+} -match glob -result {1 {lvs_klayout: lna_core: netlists do not match*}}
 
-test lvs-input-no-gds {a missing layout fails} -body {
+test lvs-core-no-gds {a missing layout fails} -body {
     run_lvs [file join $::cases no_such.gds]
 } -match glob -result {1 {lvs_klayout: cannot read *no_such.gds}}
 
-cleanupTests
-
 # ----------------------------------------------------------------------------
-#  Gate bus of the input array
+#  Labels
 # ----------------------------------------------------------------------------
 
 # Records of a placement whose first field is kind, as lists of fields.
@@ -227,51 +225,23 @@ proc records_of {place kind} {
     return $found
 }
 
-test bus-layout {the array's gates, RF and the capacitor straps meet one bus left of the ladder; RFIN leaves at the left edge on Metal5} -body {
-    set result [::fan::stages::cell [file join $::cases stages_bus.spice]]
-    set place [dict get $result place]
-    set labels [lmap record [records_of $place label] {
-        expr {[lindex $record 4] eq "X" ? $record : [continue]}
-    }]
-    lassign [lindex $labels 0] - layer bus_x
-    set stubs [llength [lmap record [records_of $place via] {
-        expr {[lrange $record 1 3] eq [list Metal2 Metal3 $bus_x] ? $record : [continue]}
-    }]]
-    set straps [llength [lmap record [records_of $place via] {
-        expr {[lrange $record 1 3] eq [list Metal3 TopMetal1 $bus_x] ? $record : [continue]}
-    }]]
-    set rfin [lsearch -inline -index 0 [dict get $result pins] RFIN]
-    lassign [dict get $result outline] left
-    list [llength $labels] $layer [expr {$bus_x < 0}] $stubs $straps \
-        [lsearch -index 0 [dict get $result pins] X] [lindex $rfin 1] \
-        [format %.2f [expr {[lindex $rfin 2] - $left}]]
-} -result {1 Metal3.text 1 3 2 -1 Metal5 0.50}
-
-test bus-two-outer {capacitors of the bus with two outer plate nets fail} -body {
-    ::fan::stages::cell [file join $::cases stages_bus_two_outer.spice]
-} -returnCodes error -match glob -result {*more than one outer plate net (RFIN, RFX)}
-
-test bus-inner-left {a bus capacitor led to a trunk left of another fails} -body {
-    ::fan::stages::cell [file join $::cases stages_bus_inner_left.spice]
-} -returnCodes error -match glob -result {CC1: a capacitor led to a trunk stands left of another}
-
-test bus-undriven {capacitors on the bus with no device on it fail} -body {
-    ::fan::stages::cell [file join $::cases stages_bus_undriven.spice]
-} -returnCodes error -match glob -result {*capacitors on X, but no device of the cell reaches it}
-
-# Every body, PMOS gate and signal node of a stage cell carries a label on
-# metal in its placement, so that an extractor keeps its name.
-test labels-stage-cells {every BN, BP, PG net and X, Y, Z and S of each stage cell is labelled on metal} -body {
+# Every body, PMOS gate and signal node of a cell carries a label on metal
+# in its placement, so that an extractor keeps its name.
+test labels-cells {every BN, BP, PG net and X, Y, Z and S of the core and each periphery cell is labelled on metal} -body {
     set unlabelled {}
     set counted 0
-    foreach cell $::fan::stages::cells {
+    foreach cell [concat core $::fan::assemble::periphery] {
         set path [file join $::test_root sch lna_$cell.spice]
         lassign [::fan::stages::read_cell $path] name ports devices
         set nets [lsort -unique [concat {*}[lmap device $devices {dict get $device nodes}]]]
         set wanted [lmap net $nets {
             expr {[regexp {^(BN|BP|PG)[A-Z0-9]+$|^[XYZS]$} $net] ? $net : [continue]}
         }]
-        set result [::fan::stages::cell $path]
+        set result [switch -- $cell {
+            core    {::fan::core::cell $path ABBA}
+            decap   {::fan::assemble::decap $path}
+            default {::fan::stages::cell $path}
+        }]
         set texts [lmap record [records_of [dict get $result place] label] {
             expr {[regexp {^(Metal[1-5]|TopMetal[12])\.text$} [lindex $record 1]] ? [lindex $record 4] : [continue]}
         }]
@@ -283,4 +253,6 @@ test labels-stage-cells {every BN, BP, PG net and X, Y, Z and S of each stage ce
         }
     }
     list $unlabelled $counted
-} -result {{} 27}
+} -result {{} 35}
+
+cleanupTests

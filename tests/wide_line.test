@@ -9,7 +9,7 @@ set ::checker [file join $::test_root layout check_layout.py]
 set ::folder [scratch wide_line]
 set ::made [catch {exec $::python [file join $::cases wide_make_cases.py] $::folder 2>@1} ::made_output]
 
-set ::drawn_cells {sfbb_inv lna_input lna_cpath lna_c2 lna_output lna_bias}
+set ::drawn_cells {sfbb_inv lna_core lna_bias lna_body_ab lna_body_cl lna_body_cd lna_decap}
 
 # Runs the checker from the project root; returns {status output}.
 proc check_layout {args} {
@@ -191,7 +191,7 @@ test wide-config-cells {a configuration checks its cells with a layout and fails
 # line, then the wide-line line, then the verdict of each cell. A cell of the
 # configuration beyond the stage cells and sfbb_inv must pass too.
 test wide-drawn-cells {every drawn cell of the sign-off configuration passes the wide-line rules} -body {
-    lassign [check_layout signoff/lna.toml --checks wide,lub] status output
+    lassign [check_layout signoff/lna.toml --checks wide,lub --passive lna_decap] status output
     set seen [dict create]
     foreach line [split $output "\n"] {
         if {[regexp {^check_layout: ([^:]+): (.*)$} $line -> cell text]} {
@@ -214,6 +214,8 @@ test wide-drawn-cells {every drawn cell of the sign-off configuration passes the
         }
     }
     list $status $drawn $others
-} -result [list 0 [lmap cell $::drawn_cells {list $cell LU.b: {0 short spaces} passed}] {}]
+} -result [list 0 [lmap cell $::drawn_cells {
+    list $cell [expr {$cell eq "lna_decap" ? "lub: " : "LU.b:"}] {0 short spaces} passed
+}] {}]
 
 cleanupTests
