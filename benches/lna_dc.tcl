@@ -46,6 +46,44 @@ proc ::lna_dc::body_devices {devices} {
     return [::body_dc::pick_devices $devices [dict get $bench bodies]]
 }
 
+# Junction currents of each drawn device as {device net amps}: the pieces
+# that share all four nets (the fingers of one device, which an extractor
+# splits, and whose diffusion area Magic lumps onto one piece) are summed
+# at each diffusion net.  The device is named by its first piece and the
+# count of the others.
+proc ::lna_dc::device_junctions {devices picked values} {
+    set gates [dict create]
+    foreach device $devices {
+        dict set gates [lindex $device 0] [lindex $device 2 1]
+    }
+    set sums [dict create]
+    set members [dict create]
+    foreach device $picked {
+        lassign $device name kind drain source body
+        set key [list $kind [dict get $gates $name] $body {*}[lsort [list $drain $source]]]
+        dict lappend members $key $name
+        foreach terminal {ijs ijd} net [list $source $drain] {
+            if {![dict exists $values $name:$terminal]} {
+                error "$name: no $terminal probe value"
+            }
+            dict set sums $key $net [expr {([dict exists $sums $key $net] ? [dict get $sums $key $net] : 0.0) \
+                + [dict get $values $name:$terminal]}]
+        }
+    }
+    set result {}
+    dict for {key nets} $sums {
+        set names [dict get $members $key]
+        set label [lindex $names 0]
+        if {[llength $names] > 1} {
+            append label + [expr {[llength $names] - 1}]
+        }
+        dict for {net amps} $nets {
+            lappend result [list $label $net $amps]
+        }
+    }
+    return $result
+}
+
 # The junction probes of the picked devices and the current of the VDD
 # source.
 proc ::lna_dc::probes {picked} {
@@ -167,7 +205,7 @@ proc ::lna_dc::main {} {
         }
     }
     lassign [larger_supply $supplies] supply_state off_amps
-    lassign [::body_dc::largest_current [::body_dc::junction_currents $picked $enabled]] current_device terminal amps
+    lassign [::body_dc::largest_current [device_junctions $devices $picked $enabled]] current_device terminal amps
     lassign [::body_dc::largest_forward $biases] bias_device junction volts bias_state
 
     # device detail, not judged
@@ -178,7 +216,7 @@ proc ::lna_dc::main {} {
         puts [format "  supply %-16s %10.3e A" $state [supply_current $values]]
     }
     puts "larger powered-down supply current: $supply_state"
-    puts "largest junction current enabled: $current_device $terminal"
+    puts "largest junction current enabled: $current_device at $terminal"
     puts "largest forward bias with PD high: $bias_device $junction junction, $bias_state"
     puts "least stage source margin enabled: $margin_device"
 

@@ -316,7 +316,7 @@ test cross-check-supply {idd_ma matches the current of a 0 V source in series wi
 
 # The source current is the current into the body terminal, so it equals
 # -(ijs + ijd) for the PMOS, whose opvars are given in the NMOS sense.
-# XMPA carries the largest junction current at ff_hot, and its drain
+# XMPB carries the largest junction current at ff_hot, and its drain
 # junction adds under 1 percent, so ibody_ua is also compared with the
 # sensed current.
 test cross-check-body {ibody_ua and ijs + ijd of XMPB match its body current within 2 percent at ff_hot} -body {
@@ -330,7 +330,47 @@ test cross-check-body {ibody_ua and ijs + ijd of XMPB match its body current wit
     list $largest \
         [agreement [expr {-([dict get $values XMPB:ijs] + [dict get $values XMPB:ijd])}] $sensed 0.02] \
         [agreement [dict get [figures $output] ibody_ua] [expr {-1e6 * $sensed}] 0.02]
-} -result {{XMPB ijs} agree agree}
+} -result {{XMPB at VDD__1} agree agree}
+
+# ----------------------------------------------------------------------------
+#  Junctions of each drawn device
+# ----------------------------------------------------------------------------
+
+# Two fingers of one PMOS as an extractor splits them, with their source
+# and drain swapped on the second, a dummy on VDD alone and a second PMOS
+# on the same body and nets but another gate.
+set ::finger_devices {
+    {X1 sg13_lv_pmos {Y PGA VDD BPA}}
+    {X2 sg13_lv_pmos {VDD PGA Y BPA}}
+    {X3 sg13_lv_pmos {VDD VDD VDD BPA}}
+    {X4 sg13_lv_pmos {Y PGB VDD BPA}}
+}
+set ::finger_picked {
+    {X1 pmos Y VDD BPA}
+    {X2 pmos VDD Y BPA}
+    {X3 pmos VDD VDD BPA}
+    {X4 pmos Y VDD BPA}
+}
+
+test junctions-fingers {the fingers of one device are summed at each diffusion net, whatever their orientation} -body {
+    set values {X1:ijs -3e-7 X1:ijd -1e-9 X2:ijs -2e-9 X2:ijd -4e-7 X3:ijs -1e-8 X3:ijd -1e-8 X4:ijs -5e-7 X4:ijd 0}
+    lsort -index 0 [lmap entry [::lna_dc::device_junctions $::finger_devices $::finger_picked $values] {
+        lassign $entry name net amps
+        list $name $net [format %.3g $amps]
+    }]
+} -result {{X1+1 VDD -7e-07} {X1+1 Y -3e-09} {X3 VDD -2e-08} {X4 VDD -5e-07} {X4 Y 0}}
+
+test junctions-largest-order {the summed fingers outweigh a larger single piece, in either order of the pieces} -body {
+    set values {X1:ijs -3e-7 X1:ijd 0 X2:ijs 0 X2:ijd -4e-7 X3:ijs 0 X3:ijd 0 X4:ijs -6e-7 X4:ijd 0}
+    set one [::body_dc::largest_current [::lna_dc::device_junctions $::finger_devices $::finger_picked $values]]
+    set two [::body_dc::largest_current [::lna_dc::device_junctions [lreverse $::finger_devices] \
+        [lreverse $::finger_picked] $values]]
+    list [lrange $one 0 1] [format %.3g [lindex $one 2]] [lindex $two 1] [format %.3g [lindex $two 2]]
+} -result {{X1+1 VDD} -7e-07 VDD -7e-07}
+
+test junctions-missing-probe {a piece without its junction probe value fails, naming it} -body {
+    ::lna_dc::device_junctions $::finger_devices $::finger_picked {X1:ijs 0 X1:ijd 0 X2:ijs 0}
+} -returnCodes error -result {X2: no ijd probe value}
 
 # ----------------------------------------------------------------------------
 #  Cross-check of the source margin at tt
