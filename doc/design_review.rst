@@ -133,13 +133,14 @@ run that covers each.
        closed P+ ring outside nBuLay, tied to VSS, and a project LU.b that
        counts only ties outside nBuLay. The fault names the ring check.
      - ``make check-rings`` (layout/check_layout.py) runs the ring, isolbox
-       tie and LU.b checks on the GDS of every drawn cell, and all six pass
-       (Stage cells and assembly of the LNA, layout, section 5). The fault no_guard_ring
-       fails it with "guard ring open", and untied_isolbox, which neither
-       LVS sees, with "isolbox ring not tied to VDD"; the whole signoff run
-       counts both as caught. An isolbox that shares one hole of the ladder
-       with a neighbour still passes; the stage cells give every slot its
-       own hole.
+       tie and LU.b checks on the GDS of every drawn cell, and all eight
+       pass, lna_decap as a passive cell (Assembly of the LNA around the
+       RF core, layout, section 6). The fault no_guard_ring, which breaks
+       the ring bar under the core's NMOS row, fails it with "guard ring
+       open", and untied_isolbox, which neither LVS sees, with "isolbox
+       ring not tied to VDD"; the whole signoff run on 17258c4 counts both
+       as caught. An isolbox that shares one hole of a ladder with a
+       neighbour still passes.
    * - DR6
      - The plan had no KLayout LVS, which the requirements ask for, and the
        PDK's KLayout deck extracts each isolbox as a device that Magic does
@@ -480,9 +481,12 @@ until the step that covers it is built.
        schematic's peaking (Sizing studies of the LNA, section 7).
        ``make parasitics`` holds Magic's extraction of the whole lna cell
        to the budget and fails: S, Y, Z and RFOUT carry 120.6, 90.6, 74.1
-       and 58.3 fF, and after extraction gain (8.50 dB), gain_low,
-       s11_low and peaking (4.29 dB) miss at ss_hot and stand pending
-       (Stage cells and assembly of the LNA, layout, sections 7 and 8).
+       and 58.3 fF in the stage cells' layout, where gain (8.50 dB),
+       gain_low, s11_low and peaking (4.29 dB) missed at ss_hot. Built
+       around the RF core, lna carries S 49.4, Y 29.3, Z 28.2 and RFOUT
+       27.3 fF, gain_low and s11_low are met after extraction, and gain
+       (13.17 dB) and peaking (1.80 dB) stand pending with three attempts
+       (Assembly of the LNA around the RF core, layout, sections 7 and 8).
    * - DR26
      - CIN's bottom plate is not in the kit's cap_cmim model, so the
        schematic never sees it: 69 fF for 10 pF by the kit's Metal5
@@ -547,7 +551,8 @@ nine times over their budgets and its resistance extraction halved the
 supply current. The plan gained the RF core and the power wiring (the
 architecture, sections 5.2, 5.4, 5.5, 9 and 10), and a fifth review found
 the five cases below. DR32 and DR33 belong to the extraction with wire
-resistance, which is not built yet.
+resistance, which is not built yet; own:pex:wire_resistance stands in
+signoff/pending for it.
 
 .. list-table::
    :header-rows: 1
@@ -569,9 +574,10 @@ resistance, which is not built yet.
        S:Y, S:Z, Y:Z and S:RFOUT enter the coupling table.
      - ``fanlnasizer floorplan`` (``make floorplan``) and its tests
        (tests/floorplan.test, with the calibration against Magic on test
-       lines); the floorplan table and the estimate of Y against Magic's
-       extraction of lna_core in Stage cells and assembly of the LNA,
-       layout, section 10; the four pairs in specs/lna.spec and on the
+       lines); the estimate of every net beside ``make parasitics`` on the
+       whole lna (17258c4) and Y's estimate against its extracted figure,
+       a ratio of 1.46, in Assembly of the LNA around the RF core,
+       layout, section 7; the four pairs in specs/lna.spec and on the
        budgeted schematic (tests/budget.test, budgeted-band). The
        estimate shows every net over its budget, mostly from the
        transistors' own drain strips, and the extraction confirms it.
@@ -585,9 +591,12 @@ resistance, which is not built yet.
        allows, and the hold resistors sit beside MSWG in the core.
      - specs/lna.spec (NGA and NGC at 5 fF), tests/budget.test
        (entry-gate-nets, parasitics-gate-nets); CGS and CGO at 1.2 pF from
-       the sweep of Sizing studies of the LNA, section 12; the gain-step
-       block of lna_core (Stage cells and assembly of the LNA, layout,
-       section 10), where both nets are held and over their budgets.
+       the sweep of Sizing studies of the LNA, section 12; ``make
+       parasitics`` on the whole lna (17258c4), which holds NGA at 16.83
+       and NGC at 16.94 fF against 14.45 fF, and the removal of their
+       wiring from the extraction, worth 0.25 and 0.32 dB of gain at
+       ss_hot (Assembly of the LNA around the RF core, layout, sections 7
+       and 8.1); rows gain_low and s11_low met after extraction.
    * - DR32
      - A netlist from klayout-pex in its capacitance mode holds no
        resistor, so a comparison of the supply current with and without
@@ -615,12 +624,14 @@ resistance, which is not built yet.
      - medium
      - VDD runs on TopMetal1 over Metal5 along the upper edge of the core,
        reachable from both ends, with PB referenced to VDD at the core.
-     - lna_core draws VDD on TopMetal1 over Metal5 with a pin at each end
-       and every PMOS source strap joined to it through via stacks on the
-       width of the tile (Stage cells and assembly of the LNA, layout,
-       section 10). The current-path check that measures the drop is not
-       built yet (the wire-resistance step), and lna is still assembled
-       from the stage cells.
+     - lna_core draws VDD on TopMetal1 over Metal5 with every PMOS source
+       strap joined to it through via stacks on the width of the tile;
+       lna feeds that rail at both ends from a TopMetal2 strap that holds
+       the VDD pin, and the periphery with the stage mirror that sets PB
+       takes VDD from the same strap (tests/assemble.test,
+       lna-vdd-both-ends; Assembly of the LNA around the RF core, layout,
+       section 4). The current-path check that measures the drop is not
+       built yet (the wire-resistance step).
 
 
 6 What the reviews could not see

@@ -285,7 +285,7 @@ C1 1, L 0.75, C2 0.5 and D 3.25 units, two inversions, RF 250 ohm, RD
 425 ohm, sink 25 and diode 2 fingers) from a template that carries the
 gain step of section 8. Its figures at every corner are given below
 (``specs/study/run.sh specs/lna_sizes.spec``). They are taken on the
-netlist as the stage cells draw it (Stage cells and assembly of the LNA, layout): every
+netlist as the layout draws it (Assembly of the LNA around the RF core, layout): every
 stage tile has a dummy finger at each end, and the NMOS of A and B are each
 cut into two tiles for the common-centroid input array. The figures of the chosen design
 in sections 4, 5, 8, 9 and 10 were taken on the netlist before the dummies and
@@ -677,8 +677,10 @@ The same script ran once on Magic's extraction of the whole layout
 ``signoff extract signoff/lna.toml lna``) as its netlist. The figures are
 given below. The dc rows hold at every crossing; ibody reaches 0.70 uA
 (fs_hot) against 1 uA, and the gain misses at every crossing, as it does
-at the seven corners after extraction (Stage cells and assembly of the
-LNA, layout, section 8).
+at the seven corners after extraction. That extraction is of the stage
+cells' layout, which lna built around the RF core has replaced; the
+crossings of the present extraction are in Assembly of the LNA around the
+RF core, layout, section 10.
 
 ==============  =====  =======  =======  ======  =======  =======  =========  ========
 Crossing        Idd    Ipd      Ibody    Margin  S11      Gain     S11, low   Low step

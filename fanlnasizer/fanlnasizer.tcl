@@ -18,7 +18,7 @@ namespace eval ::fan {
         step    "step ?-netlist FILE? ?-sizes FILE? ?-corners LIST? ?-out DIR?   loop gain of D, switch resistance and the gain step"
         mismatch "mismatch ?-samples N? ?-sizes FILE? ?-netlist FILE? ?-bench FILE? ?-out DIR? ?-doc FILE?   spread of 400 samples, sensitivity, doc/mismatch.rst"
         nfrise  "nfrise ?-netlist FILE? ?-reference FILE? ?-record 0|1?  NF at tt against the unfaulted design"
-        place   "place ?-cells LIST? ?-sch DIR? ?-out DIR? ?-gds DIR?  placement of the stage cells, lna_core and lna"
+        place   "place ?-cells LIST? ?-sch DIR? ?-out DIR? ?-gds DIR?  placement of lna_core, the periphery cells and lna"
         parasitics "parasitics ?-netlists LIST? ?-sizes FILE? ?-partial 0|1? ?-out FILE?   extracted capacitance of every net against the layout budget"
         floorplan "floorplan ?-sizes FILE? ?-orders LIST? ?-out FILE?   estimated capacitance of the RF core for each array order"
     }

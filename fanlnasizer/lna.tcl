@@ -596,7 +596,7 @@ proc ::fan::lna::netlist {design {budget 0}} {
 }
 
 # ----------------------------------------------------------------------------
-#  Stage cells
+#  Cells of the layout
 # ----------------------------------------------------------------------------
 
 # The cell of the layout that an instance belongs to: the RF core for every

@@ -700,7 +700,7 @@ proc ::fan::stages::draw_block {caps count bus_x centre trunk} {
         [expr {$block_bottom + $total_h + 0.6}] $pin $leads]
 }
 
-# The netlist of a stage cell for the kit's KLayout LVS: the devices under
+# The netlist of a cell for the kit's KLayout LVS: the devices under
 # their SPICE letters and an isolbox device (body, nBuLay, substrate) for
 # each NMOS in its own isolbox.
 proc ::fan::stages::klayout_netlist {path name ports devices isolboxes} {

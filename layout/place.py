@@ -68,7 +68,7 @@ def main():
         trans = pya.DCplxTrans(1.0, rotation, False, x, y)
         top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
-    # A stage cell's pins become plain labels of the top cell, whose own
+    # A placed cell's pins become plain labels of the top cell, whose own
     # pins are the block's.
     pin_layers = [layout.layer(*spec) for name, spec in layers.items() if name.endswith(".pin")]
     instances = []

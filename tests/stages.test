@@ -1,5 +1,5 @@
 # ============================================================================
-#  stages.test      placement of the LNA's stage cells
+#  stages.test      placement of the LNA's periphery cells
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]

@@ -189,7 +189,7 @@ test wide-config-cells {a configuration checks its cells with a layout and fails
 
 # The drawn cells under build/gds, as make check-wide checks them: the LU.b
 # line, then the wide-line line, then the verdict of each cell. A cell of the
-# configuration beyond the stage cells and sfbb_inv must pass too.
+# configuration beyond the drawn cells listed above must pass too.
 test wide-drawn-cells {every drawn cell of the sign-off configuration passes the wide-line rules} -body {
     lassign [check_layout signoff/lna.toml --checks wide,lub --passive lna_decap] status output
     set seen [dict create]

@@ -8,7 +8,7 @@ The tool is a Tcl program run by tclsh. It writes the schematic netlists and a p
 
 The unit cell `sfbb_inv`, from which every stage will be tiled, is built through layout, extraction and sign-off, and its datasheet is "sfbb_inv, unit self-forward-body-biased inverter". The tool also writes device, junction, inverter, reference and split-stage tables at every corner and solves the body divider from them ("Device and stage tables, headroom and body divider").
 
-The amplifier exists as a schematic (sch/lna.spice), written from specs/lna_sizes.spec, which `fanlnasizer solve` sizes from the tables and refines with ngspice runs. Every stage runs from VDD with split gates: its PMOS is the stage's current source, its gate held by a mirror of a summed constant-gm and VGS/R reference and coupled to the stage input by cap_cmim, and every stage NMOS returns to VSS through a footer stack that cuts the leakage in power-down. The sizing is made on a budgeted schematic (sch/lna_budgeted.spice), which adds the wiring capacitance of the layout budget in specs/lna.spec and the bottom plates of the cap_cmim to the same devices; LVS compares the plain one. The budget holds the couplings of the RF core's band (S:Y, S:Z, Y:Z and S:RFOUT) and the wiring of the gain-step nodes NGA and NGC, and the gain-step capacitors are at 1.2 pF, the least that the low step allows. On the budgeted schematic the design meets S11, supply current, IIP3, body current, the source margin and both rows of the low-gain step at every corner, and misses gain (13.98 dB at ss_hot), peaking (1.47 dB at ss_hot) and NF (9.96 dB at ss_hot); on the plain schematic it meets every row but NF (9.33 dB at ss_hot), as the report "Sizing studies of the LNA, schematic" gives. `make parasitics` holds an extracted layout to the budget. The mismatch spread of 400 samples and the sensitivity of NF to each device are in "Mismatch spread and sensitivity of the LNA". Its five stage cells (the input array, the C path, C2, the output stage with the gain step, and the bias) are drawn by `fanlnasizer place` from the cell netlists that `fanlnasizer netlist` cuts from the LNA's, and the same step assembles them flat into the lna cell over a routing channel. The input array's gates share one bus with their capacitors beside it, and every inner net is labelled on metal. Every cell passes the kit's DRC, both LVS and the project's guard-ring, isolbox and wide-line checks ("Stage cells and assembly of the LNA, layout"). Every row is judged on Magic's extraction of lna: S11, supply current, IIP3, body current, power-down, standby, junction and source-margin rows are met, and gain (8.50 dB at ss_hot), both low-step rows, peaking and NF (10.91 dB at ss_hot) miss, because the inner nets carry several times their budget. The RF core lna_core, every signal-path device of the LNA in one cell with its own rails and footer, is drawn beside the stage cells and passes DRC, both LVS and the project's checks; its floorplan estimate and Magic's extraction of it put every inner net over its budget, mostly from the transistors' own drain strips ("Stage cells and assembly of the LNA, layout", section 10), and lna is not yet built around it. The control register and its testbench are not built yet. Every item that is not met stands in `signoff/pending` with its reason.
+The amplifier exists as a schematic (sch/lna.spice), written from specs/lna_sizes.spec, which `fanlnasizer solve` sizes from the tables and refines with ngspice runs. Every stage runs from VDD with split gates: its PMOS is the stage's current source, its gate held by a mirror of a summed constant-gm and VGS/R reference and coupled to the stage input by cap_cmim, and every stage NMOS returns to VSS through a footer stack that cuts the leakage in power-down. The sizing is made on a budgeted schematic (sch/lna_budgeted.spice), which adds the wiring capacitance of the layout budget in specs/lna.spec and the bottom plates of the cap_cmim to the same devices; LVS compares the plain one. The budget holds the couplings of the RF core's band (S:Y, S:Z, Y:Z and S:RFOUT) and the wiring of the gain-step nodes NGA and NGC, and the gain-step capacitors are at 1.2 pF, the least that the low step allows. On the budgeted schematic the design meets S11, supply current, IIP3, body current, the source margin and both rows of the low-gain step at every corner, and misses gain (13.98 dB at ss_hot), peaking (1.47 dB at ss_hot) and NF (9.96 dB at ss_hot); on the plain schematic it meets every row but NF (9.33 dB at ss_hot), as the report "Sizing studies of the LNA, schematic" gives. `make parasitics` holds an extracted layout to the budget. The mismatch spread of 400 samples and the sensitivity of NF to each device are in "Mismatch spread and sensitivity of the LNA". The layout is lna built around the RF core lna_core, which holds every device with a drain or gate on a signal node with its own rails and footer, with a periphery of DC cells under it (the body dividers of two stages each, the decoupling of VSSS and the bias with the control logic), joined to the core only through DC nets over a channel of Metal4 tracks. `fanlnasizer netlist` cuts the cells from the LNA's netlist and `fanlnasizer place` draws and assembles them. Every cell passes the kit's DRC, both LVS and the project's guard-ring, isolbox and wide-line checks ("Assembly of the LNA around the RF core, layout"). Every row is judged on Magic's extraction of lna: S11, supply current, IIP3, body current, both low-step rows, power-down, standby, junction and source-margin rows are met, and gain (13.17 dB at ss_hot), peaking (1.80 dB at ss_hot) and NF (10.03 dB at ss_hot) miss, because the inner nets S, Y, Z and RFOUT carry two to three times their layout budget, mostly in the transistors' own drain strips. The control register and its testbench are not built yet. Every item that is not met stands in `signoff/pending` with its reason.
 
 The cell is described below.
 
@@ -44,15 +44,14 @@ The steps can also be run one by one:
     fanlnasizer/fanlnasizer tables                             # build/tables/<corner>/*.tbl, 84 ngspice runs
     fanlnasizer/fanlnasizer divider                            # VBS,N, VSB,P and junction currents at every corner
     fanlnasizer/fanlnasizer check specs/lna.spec               # design targets against signoff/lna.limits.toml
-    fanlnasizer/fanlnasizer netlist                            # sch/lna.spice, its stage cells sch/lna_*.spice and sch/lna_core.spice from specs/lna_sizes.spec
+    fanlnasizer/fanlnasizer netlist                            # sch/lna.spice and its cells sch/lna_core.spice and sch/lna_*.spice from specs/lna_sizes.spec
     fanlnasizer/fanlnasizer netlist -budget 1                  # sch/lna_budgeted.spice, the same devices with the layout budget and plates
-    fanlnasizer/fanlnasizer place                              # build/layout/lna_*.place, lna_core.place, lna.place and sch/lna*_klayout.spice
+    fanlnasizer/fanlnasizer place                              # build/layout/lna_core.place, the periphery's lna_*.place, lna.place and sch/lna*_klayout.spice
     fanlnasizer/fanlnasizer benches                            # benches/lna_sp.sp, lna_noise.sp, lna_ip3.sp
     fanlnasizer/fanlnasizer solve                              # build/solve/lna_sizes.spec from the tables, at most 8 ngspice runs
     fanlnasizer/fanlnasizer corners                            # every LNA bench at every corner, schematic (-schematic FILE for another)
     make budgeted                                              # every bench at every corner on the budgeted schematic (in CI)
     make parasitics                                            # extracted lna against the layout budget (not in CI; fails while nets are over)
-    make parasitics-cells                                      # the stage cells against the layout budget (not in CI)
     make floorplan                                             # floorplan estimate of lna_core in both array orders (fails while a net is over)
     make parasitics-core                                       # Magic's extraction of lna_core alone against the budget (not in CI)
     fanlnasizer/fanlnasizer probe                              # admittance at X by part and noise by device
@@ -63,7 +62,7 @@ The steps can also be run one by one:
     make lvs-klayout                                           # the kit's run_lvs.py on every drawn cell
     make check-rings                                           # guard rings, isolbox ties and LU.b of every drawn cell
     make check-wide                                            # the kit's wide-line spacing rules and LU.b of every drawn cell
-    make layout-images                                         # doc/lna_input_array.png and doc/lna_floorplan.png (not in CI)
+    make layout-images                                         # doc/lna_core.png and doc/lna_floorplan.png (not in CI)
     make crossings                                             # dc and sp benches at corner crossings (not in CI)
     tclsh benches/crossings.tcl lna NETLIST                    # the same on another netlist, such as an extraction
     signoff run signoff/lna.toml                               # the whole sign-off
