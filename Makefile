@@ -24,7 +24,7 @@ LAYOUTS      := $(CELLS:%=build/gds/%.gds) $(STAGES:%=build/gds/lna_%.gds) build
 
 .PHONY: all setup netlists layouts sim-tt tables divider check solve lvs-klayout crossings signoff test clean \
         nf-reference check-nf-rise study mc400 step check-rings layout-images budgeted parasitics \
-        check-wide floorplan parasitics-core
+        check-wide floorplan parasitics-core resistance
 
 # ----------------------------------------------------------------------------
 #  Main job: build every cell and simulate it at tt
@@ -140,6 +140,15 @@ crossings: netlists layouts
 parasitics: layouts
 	signoff extract signoff/lna.toml lna
 	$(TOOL) parasitics -netlists build/extracted/lna.spice
+
+# current paths of lna extracted with wire resistance (signoff/lna_rc.toml)
+# against its extraction without, at tt and ff_hot, build/resistance/
+# report.txt, outside CI; fails while a path is past its limit
+resistance: layouts
+	signoff extract signoff/lna_rc.toml lna
+	mkdir -p build/resistance && cp build/extracted/lna.spice build/resistance/lna_rc.spice
+	signoff extract signoff/lna.toml lna
+	$(TOOL) resistance -netlist build/resistance/lna_rc.spice -plain build/extracted/lna.spice
 
 # floorplan estimate of the RF core in both array orders against the
 # layout budget, build/floorplan/lna_core.txt; fails while a net is over

@@ -23,9 +23,9 @@ namespace eval ::fan::assemble {
     variable riser_width  0.40
     variable drop_pitch   1.20     ;# Metal3 drops of the PMOS bodies and PB
     variable vss_width    2.00     ;# Metal3 risers from the core's VSS rail
-    variable vdd_width    3.00     ;# TopMetal2 strap over the core's VDD rail
+    variable vdd_width    6.00     ;# TopMetal2 strap over the core's VDD rail
     variable vdd_drop     6.00     ;# TopMetal2 drop to the VDD track
-    variable via_pitch    20.0     ;# TopVia2 along the VDD strap
+    variable via_pitch    2.50     ;# TopVia2 along the VDD strap
     variable cell_step    0.20     ;# search step of a periphery cell's offset
     variable cell_steps   2000
 
@@ -400,13 +400,16 @@ proc ::fan::assemble::lna {core results gds_folder} {
     ::fan::place::port TopMetal2 $drop_x [expr {$vdd_y - 0.5}] VDD
     dict lappend spans VDD $drop_x
 
-    # pins of the top cell: controls and VSS at the left edge, RFIN and
-    # RFOUT where the core leaves them
+    # pins of the top cell: the controls at the left edge, VSS on the
+    # core's rail under the footer, where the stage current returns, RFIN
+    # and RFOUT where the core leaves them
     set missing [lmap net {EN PD GAIN VSS} {expr {[dict exists $tracks $net] ? [continue] : $net}}]
     if {[llength $missing]} {
         error "no cell reaches the pins [join $missing {, }] of lna"
     }
-    foreach net {EN PD GAIN VSS} {
+    lassign [dict get $core footer] fx1 fx2
+    ::fan::place::port Metal3 [expr {($fx1 + $fx2) / 2.0}] [expr {($vy1 + $vy2) / 2.0}] VSS
+    foreach net {EN PD GAIN} {
         lassign [dict get $tracks $net] track_y track_width
         dict lappend spans $net $lna_left
         ::fan::place::port Metal4 [expr {$lna_left + 0.3}] $track_y $net

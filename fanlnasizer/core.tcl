@@ -31,6 +31,7 @@ namespace eval ::fan::core {
     # rails in um
     variable rail_width  3.00
     variable rail_gap    1.50     ;# rail edge to a ring or a device row
+    variable rail_via_pitch 0.48  ;# Metal1 to Metal3 stacks along a source rail
     variable pad         0.40     ;# least pad of an intermediate metal
 
     # channel above the VDD rail, Metal3 tracks under Metal4 risers
@@ -52,7 +53,7 @@ proc ::fan::core::roles {devices} {
     variable signals
     set names [lmap device $devices {dict get $device name}]
     set roles [dict create stages [dict create] footer {} switch {} feedback [dict create] \
-        step [dict create] holds {} gate_pairs [dict create] caps [dict create]]
+        step [dict create] holds {} gate_pairs [dict create] caps [dict create] mirror {}]
     foreach stage $stages {
         dict set roles stages $stage [dict create nmos {} pmos {}]
     }
@@ -85,6 +86,13 @@ proc ::fan::core::roles {devices} {
             }
             {^MSWG$} {
                 dict set roles switch $device
+            }
+            {^MDP$} {
+                lassign [dict get $device nodes] drain gate source
+                if {$model ne "sg13_lv_pmos" || $drain ne "PB" || $gate ne "PB" || $source ne "VDD"} {
+                    error "$name: the stage mirror must be an sg13_lv_pmos diode at PB with its source on VDD"
+                }
+                dict set roles mirror $device
             }
             {^(RF|RD)\d+$} {
                 dict set roles feedback [lindex $match 1] $device
@@ -234,6 +242,19 @@ proc ::fan::core::stack {from to x y {columns 1} {rows 1}} {
     }
 }
 
+# Via stacks from Metal1 to a metal (Metal3 unless given) along a source
+# rail from x1 to x2 at height y, one every via pitch.  A via of 9 ohm on
+# every source strip alone left the far tiles of the NMOS row several
+# millivolts above the footer, so the rail carries as many as it holds.
+proc ::fan::core::rail_row {x1 x2 y {to Metal3}} {
+    variable rail_via_pitch
+    set count [expr {max(1, int(($x2 - $x1 - 0.50) / $rail_via_pitch) + 1)}]
+    set start [expr {($x1 + $x2) / 2.0 - ($count - 1) * $rail_via_pitch / 2.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        ::fan::place::via Metal1 $to [expr {$start + $k * $rail_via_pitch}] $y
+    }
+}
+
 # Draws a transistor slot with its enclosure's inner corner at (x, y).
 # With side up the band lies above the slot (NMOS row): the body tap and
 # the source rail at the bottom, the gate strap at the top.  With side down
@@ -304,9 +325,7 @@ proc ::fan::core::draw_slot {slot size x y side} {
     foreach layer {Metal2 Metal3} {
         ::fan::place::box $layer.drawing $rail_x1 [expr {$ty - 0.75}] $rail_x2 [expr {$ty - 0.25}]
     }
-    foreach k $down {
-        ::fan::place::via Metal1 Metal3 [lindex [dict get $geom strips] $k] $rail_y
-    }
+    rail_row $rail_x1 $rail_x2 $rail_y
 
     # body tap on the rail side, its stack right of the tile
     set body [dict create]
@@ -548,6 +567,10 @@ proc ::fan::core::cell {path {order ""}} {
     }
     dict lappend ends X [dict get $input bus_x]
     set lines [draw_lines $rows [dict get $rows spans] $ends]
+    set vdd_right [expr {[dict get $power spine] + 1.0}]
+    if {[dict get $roles mirror] ne ""} {
+        set vdd_right [draw_mirror [dict get $roles mirror] $rows $footer $power [dict get $channel pins]]
+    }
 
     # VSS rail on under the gain-step block, ENI at the footer
     foreach layer {Metal2 Metal3} {
@@ -590,8 +613,8 @@ proc ::fan::core::cell {path {order ""}} {
         width [expr {$right - $left}] height [expr {$top - $bottom}] \
         area [expr {($right - $left) * ($top - $bottom)}] outline [list $left $bottom $right $top] pins $pins \
         vss [list [dict get $rows ring_left] [dict get $footer vss_low] $right [dict get $footer vss_high]] \
-        vdd [list [dict get $rows ring_left] [dict get $rows h vdd_low] [expr {[dict get $power spine] + 1.0}] \
-            [dict get $rows h vdd_high]]]
+        footer [list [dict get $footer left] [dict get $footer right]] \
+        vdd [list [dict get $rows ring_left] [dict get $rows h vdd_low] $vdd_right [dict get $rows h vdd_high]]]
 }
 
 # The core's DC ports at its edges, so that lna reaches each from outside:

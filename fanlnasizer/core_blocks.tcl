@@ -507,3 +507,86 @@ proc ::fan::core::draw_step {roles rows footer xr ports} {
     return [dict create ends $ends pins $pins right $right \
         bottom [expr {min($bank_y - 4.0, $ny - 0.5)}] top $yT]
 }
+
+# ----------------------------------------------------------------------------
+#  Stage mirror
+# ----------------------------------------------------------------------------
+
+# The diode of the stage mirror right of the PMOS row, in an n-well of its
+# own at the row's height with a guard ring tied down to the VSS rail, its
+# source strapped up into the VDD rail, which runs on over it, so that PB
+# is set against the VDD that the stage PMOS take.  Gate and drain rise on
+# Metal4 to PB's track and the body to BPA's, both on their lines out to
+# the core's right edge.  Returns the VDD rail's right end.
+proc ::fan::core::draw_mirror {device rows footer power pins} {
+    variable ring_gap
+    variable ring_width
+    variable line_width
+    set h [dict get $rows h]
+    set slot [dict create device $device dummies 0]
+    set size [slot_size $slot]
+    set x [expr {[dict get $power spine] + 2.5 + $ring_gap + $ring_width}]
+    set y [dict get $h well]
+    set t [draw_slot $slot $size $x $y down]
+    set vdd_y [expr {([dict get $h vdd_low] + [dict get $h vdd_high]) / 2.0}]
+
+    # guard ring, tied to the VSS rail on Metal4
+    set gx1 [expr {$x - $ring_gap - $ring_width}]
+    set gx2 [expr {$x + [dict get $size inner_w] + $ring_gap}]
+    set gy1 [expr {$y - $ring_gap - $ring_width}]
+    set gy2 [expr {$y + [dict get $h ph] + $ring_gap}]
+    ring_v $gx1 $gy1 [expr {$gy2 + $ring_width}]
+    ring_v $gx2 $gy1 [expr {$gy2 + $ring_width}]
+    ring_h [expr {$gx1 + $ring_width}] $gx2 $gy1
+    ring_h [expr {$gx1 + $ring_width}] $gx2 $gy2
+    set tx [expr {$gx1 + $ring_width / 2.0}]
+    set ty [expr {$gy1 + $ring_width / 2.0}]
+    stack Metal1 Metal4 $tx $ty
+    set vss_y [expr {[dict get $footer vss_high] - 1.0}]
+    vline Metal4 $tx $ty $vss_y 0.30
+    ::fan::place::via Metal3 Metal4 $tx $vss_y
+
+    # source up into the VDD rail, which runs on over the mirror
+    set right [expr {$gx2 + $ring_width + 1.0}]
+    foreach layer {Metal5 TopMetal1} {
+        ::fan::place::box $layer.drawing [expr {[dict get $power spine] + 1.0}] [dict get $h vdd_low] \
+            $right [dict get $h vdd_high]
+    }
+    lassign [dict get $t source] sx1 sx2 sy1 sy2
+    ::fan::place::box Metal3.drawing $sx1 $sy1 $sx2 [expr {$vdd_y + 0.5}]
+    ::fan::place::via Metal3 TopMetal1 [expr {($sx1 + $sx2) / 2.0}] $vdd_y 2 2
+
+    # gate and drain to PB on a riser left of the tile
+    set lines [dict create]
+    foreach pin $pins {
+        lassign $pin net layer px py
+        dict set lines $net $py
+    }
+    foreach net {PB BPA} {
+        if {![dict exists $lines $net]} {
+            error "the stage mirror needs the core's $net line"
+        }
+    }
+    lassign [dict get $t gate] gate_x1 - gate_y
+    lassign [dict get $t drain] drain_x1 - drain_y
+    set rx [expr {$x - 0.6}]
+    stack Metal1 Metal4 [expr {$gate_x1 + 0.15}] $gate_y
+    hline Metal4 $rx [expr {$gate_x1 + 0.15}] $gate_y 0.30
+    hline Metal2 $rx $drain_x1 $drain_y 0.30
+    stack Metal2 Metal4 $rx $drain_y
+    set pb_y [dict get $lines PB]
+    vline Metal4 $rx $gate_y $pb_y 0.30
+    ::fan::place::via Metal3 Metal4 $rx $pb_y
+    ::fan::place::label Metal4.text $rx [expr {($gate_y + $drain_y) / 2.0}] PB
+
+    # body to BPA right of the tile
+    set body [dict get $t body]
+    set bx [dict get $body x]
+    set by [dict get $body y]
+    stack Metal1 Metal4 $bx $by
+    set bpa_y [dict get $lines BPA]
+    vline Metal4 $bx $by $bpa_y 0.30
+    ::fan::place::via Metal3 Metal4 $bx $bpa_y
+    ::fan::place::label Metal4.text $bx [expr {($by + $bpa_y) / 2.0}] BPA
+    return $right
+}

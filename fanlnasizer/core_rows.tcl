@@ -195,9 +195,7 @@ proc ::fan::core::draw_footer {roles rows} {
         foreach layer {Metal2 Metal3} {
             ::fan::place::box $layer.drawing [expr {$fx - 0.10}] [expr {$ty - 0.75}] [expr {$right + 0.10}] [expr {$ty - 0.25}]
         }
-        foreach k $down {
-            ::fan::place::via Metal1 Metal3 [lindex [dict get $geom strips] $k] [expr {$ty - 0.50}]
-        }
+        rail_row [expr {$fx - 0.10}] [expr {$right + 0.10}] [expr {$ty - 0.50}]
         set strap [::fan::place::gate_strap $geom 0 [expr {$ng - 1}]]
         set bar [::fan::place::strip_bar $geom $up [expr {$ty + $finger - 0.45}]]
         ::fan::place::box Metal1.drawing [dict get $strap x2] [expr {[dict get $strap y] - 0.13}] \

@@ -21,10 +21,11 @@ namespace eval ::fan {
         place   "place ?-cells LIST? ?-sch DIR? ?-out DIR? ?-gds DIR?  placement of lna_core, the periphery cells and lna"
         parasitics "parasitics ?-netlists LIST? ?-sizes FILE? ?-partial 0|1? ?-out FILE?   extracted capacitance of every net against the layout budget"
         floorplan "floorplan ?-sizes FILE? ?-orders LIST? ?-out FILE?   estimated capacitance of the RF core for each array order"
+        resistance "resistance ?-netlist FILE? ?-plain FILE? ?-corners LIST? ?-limits FILE? ?-out DIR?   current paths of the extraction with wire resistance"
     }
 }
 
-foreach part {spec kit limits jobs cell netlist place stages core core_rows core_blocks assemble tables divider check report lna lna_bias benches corners solve solve_linear solve_bias solve_model solve_search solve_refine probe nfrise step mismatch parasitics floorplan} {
+foreach part {spec kit limits jobs cell netlist place stages core core_rows core_blocks assemble tables divider check report lna lna_bias benches corners solve solve_linear solve_bias solve_model solve_search solve_refine probe nfrise step mismatch parasitics floorplan resistance} {
     source [file join $::fan::home $part.tcl]
 }
 

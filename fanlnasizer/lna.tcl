@@ -602,8 +602,9 @@ proc ::fan::lna::netlist {design {budget 0}} {
 # The cell of the layout that an instance belongs to: the RF core for every
 # device with a drain or gate on a signal node (the stages with their
 # dummies, RF, RD, the gain step with its hold resistors), every capacitor
-# with a plate on one, the gate bias resistors of the PMOS and the footer
-# under the NMOS row; the body cell of its stage for a divider, its gate
+# with a plate on one, the gate bias resistors of the PMOS, the footer
+# under the NMOS row and the stage mirror's diode, whose source takes VDD
+# where the stage PMOS do; the body cell of its stage for a divider, its gate
 # or its bypass; the decoupling cell for the capacitors of VSSS; the bias
 # cell for the rest.
 proc ::fan::lna::cell_of {name} {
@@ -613,6 +614,7 @@ proc ::fan::lna::cell_of {name} {
         {^M[NP](A|B|C1|L|C2|D)(_\w+)?$}
         {^(RF|RD|RG|RHB|RHC|CIN|CGS|CGO)\d+$}
         {^MSWG$}
+        {^MDP$}
         {^RPG(A|B|C1|L|C2|D)\d+$}
         {^CC(A|B|C1|L|C2|D)\d+$}
         {^MFT[12]$}

@@ -230,6 +230,7 @@ proc ::fan::stages::strip_roles {ng dummies} {
 # Draws a transistor slot with its enclosure's inner corner at (x, y) and
 # returns its terminals as {net x y} on Metal2.
 proc ::fan::stages::draw_slot {slot size x y} {
+    variable supplies
     variable tile_x
     variable tile_y
     variable ring_ext
@@ -297,8 +298,17 @@ proc ::fan::stages::draw_slot {slot size x y} {
     }
 
     set sx [expr {$right - 0.05}]
-    ::fan::place::via Metal1 Metal2 $sx [expr {$ty - 0.50}]
-    lappend terminals [list $source $sx [expr {$ty - 0.50}]]
+    if {$source in $supplies} {
+        # a source on a supply takes the rail on Metal2 with a via every
+        # pitch, because one via of 9 ohm in each mirror device's source
+        # moved the ratio of the bias mirrors by several percent
+        ::fan::place::box Metal2.drawing [expr {$tx - 0.10}] [expr {$ty - 0.75}] [expr {$right + 0.10}] [expr {$ty - 0.25}]
+        ::fan::core::rail_row [expr {$tx - 0.10}] [expr {$right + 0.10}] [expr {$ty - 0.50}] Metal2
+        lappend terminals [list $source $sx [expr {$ty - 0.50}] wide]
+    } else {
+        ::fan::place::via Metal1 Metal2 $sx [expr {$ty - 0.50}]
+        lappend terminals [list $source $sx [expr {$ty - 0.50}]]
+    }
     lappend terminals [list $drain [dict get $bar x2] [dict get $bar y]]
     set gx [expr {[dict get $strap x2] - 0.10}]
     ::fan::place::via Metal1 Metal2 $gx [dict get $strap y]
@@ -550,10 +560,16 @@ proc ::fan::stages::cell {path} {
 
     # stubs on Metal2 to the trunks
     foreach terminal $terminals {
-        lassign $terminal net tx ty
+        lassign $terminal net tx ty wide
         set x [dict get $trunk $net]
-        ::fan::place::stub $tx $x $ty
-        ::fan::place::via Metal2 Metal3 $x $ty
+        if {$wide eq "wide"} {
+            ::fan::place::box Metal2.drawing [expr {min($tx, $x) - 0.40}] [expr {$ty - 0.25}] \
+                [expr {max($tx, $x) + 0.40}] [expr {$ty + 0.25}]
+            ::fan::place::via Metal2 Metal3 $x $ty 2 1
+        } else {
+            ::fan::place::stub $tx $x $ty
+            ::fan::place::via Metal2 Metal3 $x $ty
+        }
         dict lappend spans $net $ty
     }
 

@@ -69,8 +69,21 @@ def main():
         top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
     # A placed cell's pins become plain labels of the top cell, whose own
-    # pins are the block's.
+    # pins are the block's.  A label of a placed cell that names a pin of
+    # the top cell is dropped, because an extractor may take any label of a
+    # net as its port, and the supply must enter where the top cell's pin is.
     pin_layers = [layout.layer(*spec) for name, spec in layers.items() if name.endswith(".pin")]
+    text_layers = [layout.layer(*spec) for name, spec in layers.items() if name.endswith(".text")]
+    top_pins = set()
+    with open(place) as handle:
+        fields_before = []
+        for line in handle:
+            fields = line.split()
+            if len(fields) == 5 and fields[0] == "label" and fields[1].endswith(".text") \
+                    and len(fields_before) == 6 and fields_before[0] == "box" \
+                    and fields_before[1] == fields[1][:-len(".text")] + ".pin":
+                top_pins.add(fields[4])
+            fields_before = fields
     instances = []
 
     def insert_cell(cell_name, path, x, y, rotation, mirror, where):
@@ -89,6 +102,11 @@ def main():
         cell.copy_tree(source.cell(cell_name))
         for index in pin_layers:
             cell.shapes(index).clear()
+        for index in text_layers:
+            named = [shape for shape in cell.shapes(index).each()
+                     if shape.is_text() and shape.text_string in top_pins]
+            for shape in named:
+                cell.shapes(index).erase(shape)
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1.0, rotation, mirror, x, y)))
         instances.append(cell_name)
 

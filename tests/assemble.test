@@ -70,7 +70,7 @@ test clash-heights {risers on the same x clash only when their heights come with
 #  Top cell
 # ----------------------------------------------------------------------------
 
-test lna-pins {RFIN at the left edge on Metal5, RFOUT where the core leaves it, the controls and VSS at the left edge, VDD on TopMetal2, every pin once} -body {
+test lna-pins {RFIN at the left edge on Metal5, RFOUT where the core leaves it, the controls at the left edge, VSS on the core's rail, VDD on TopMetal2, every pin once} -body {
     set result [::fan::assemble::lna $::core $::stage_results build/gds]
     lassign [dict get $result outline] left bottom right top
     set pins {}
@@ -82,7 +82,7 @@ test lna-pins {RFIN at the left edge on Metal5, RFOUT where the core leaves it, 
         }
     }
     lsort -index 0 $pins
-} -result {{EN Metal4 left} {GAIN Metal4 left} {PD Metal4 left} {RFIN Metal5 left} {RFOUT Metal3 inside} {VDD TopMetal2 inside} {VSS Metal4 left}}
+} -result {{EN Metal4 left} {GAIN Metal4 left} {PD Metal4 left} {RFIN Metal5 left} {RFOUT Metal3 inside} {VDD TopMetal2 inside} {VSS Metal3 inside}}
 
 test lna-cells {the core once at the origin, each periphery cell once under it, none mirrored} -body {
     set result [::fan::assemble::lna $::core $::stage_results build/gds]

@@ -352,11 +352,11 @@ test core-netlist-garbled {a device line without its model fails, naming the dev
 #  Netlist cut and order choice
 # ----------------------------------------------------------------------------
 
-test core-of-devices {the core takes the signal-path devices, the gate pairs and the footer; the dividers go to their body cells, VSSS's capacitors to the decoupling cell and the rest to the bias} -body {
+test core-of-devices {the core takes the signal-path devices, the gate pairs, the footer and the stage mirror; the dividers go to their body cells, VSSS's capacitors to the decoupling cell and the rest to the bias} -body {
     lmap name {XMNA_1_L XCIN3 XRPGD2 XMFT1 XMSWG XRHC2 XCGO1 XRTA1 XTGNA XRBL2 XTGPC2 XCBPD1 XMNEN1 XCFT1 XCBNA1 XMDP XCPB1} {
         ::fan::lna::cell_of $name
     }
-} -result {core core core core core core core body_ab body_ab body_cl body_cd body_cd bias decap body_ab bias bias}
+} -result {core core core core core core core body_ab body_ab body_cl body_cd body_cd bias decap body_ab core bias}
 
 test core-cut-covers {the core and the periphery cells together hold every device of the LNA, and the core's ports are its nets that the periphery shares} -body {
     set design [::fan::lna::design [file join $::test_root specs lna_sizes.spec]]

@@ -63,7 +63,7 @@ test layout-core-cells {every isolbox of the core is guarded and tied, and the b
         bias_status bias_output
     list $status [lines_with $output "guard rings:"] [lines_with $output "isolbox rings:"] \
         $bias_status [lines_with $bias_output "isolbox rings:"]
-} -result {0 {{guard rings: 1 closed ring (1 tied to VSS) around 8 isolboxes and 6 PMOS n-wells}} {{isolbox rings: 8 isolboxes, 8 ring taps checked against VDD}} 0 {{isolbox rings: no isolbox in the cell, none to tie}}}
+} -result {0 {{guard rings: 2 closed rings (2 tied to VSS) around 8 isolboxes and 7 PMOS n-wells}} {{isolbox rings: 8 isolboxes, 8 ring taps checked against VDD}} 0 {{isolbox rings: no isolbox in the cell, none to tie}}}
 
 # A cell of capacitors and wiring alone passes the device checks only when
 # it is listed as passive and draws no device layer.

@@ -253,6 +253,6 @@ test labels-cells {every BN, BP, PG net and X, Y, Z and S of the core and each p
         }
     }
     list $unlabelled $counted
-} -result {{} 35}
+} -result {{} 34}
 
 cleanupTests
