@@ -28,6 +28,15 @@ namespace eval ::lna_dc {
 
     # stage suffixes of the PG gate nets and the VDD rails
     variable stages {A B C1 L C2 D}
+
+    # nodes of the core that power-down must hold, by the rail that holds
+    # them; those of a C path or a bias scheme that the netlist does not
+    # draw are left out
+    variable held {
+        VDD {VSSS X Y Z S RFOUT PB PGA PGB PGC1 PGL PGC2 PGD}
+        VSS {NGA NGB NGC}
+    }
+    variable held_always {X Y S RFOUT}
 }
 
 # ----------------------------------------------------------------------------
@@ -82,6 +91,65 @@ proc ::lna_dc::device_junctions {devices picked values} {
         }
     }
     return $result
+}
+
+# ----------------------------------------------------------------------------
+#  Nodes held in power-down
+# ----------------------------------------------------------------------------
+
+# Probes of the held nodes and both rails: a node of each held net that a
+# device of the netlist touches, the first in netlist order.  A net that
+# every C path draws must be there.
+proc ::lna_dc::held_probes {devices ports} {
+    variable held
+    variable held_always
+    set found [dict create]
+    foreach device $devices {
+        foreach node [lindex $device 2] {
+            regsub {__.*$} $node {} net
+            set net [string toupper $net]
+            if {![dict exists $found $net]} {
+                dict set found $net $node
+            }
+        }
+    }
+    set probes [dict create hold:VSS [::body_dc::net_vector VSS $ports] hold:VDD [::body_dc::net_vector VDD $ports]]
+    dict for {rail nets} $held {
+        foreach net $nets {
+            if {[dict exists $found $net]} {
+                dict set probes hold:$net [::body_dc::net_vector [dict get $found $net] $ports]
+            } elseif {$net in $held_always} {
+                error "no node of $net, which power-down must hold, in the netlist"
+            }
+        }
+    }
+    return $probes
+}
+
+# Distance of each held node from its rail in one state, as {net rail mv
+# state}, from the values of held_probes.
+proc ::lna_dc::held_distances {values state} {
+    variable held
+    set result {}
+    dict for {rail nets} $held {
+        if {![dict exists $values hold:$rail]} {
+            error "$state: no value of the rail $rail"
+        }
+        foreach net $nets {
+            if {[dict exists $values hold:$net]} {
+                lappend result [list $net $rail [expr {1e3 * abs([dict get $values hold:$net] - [dict get $values hold:$rail])}] $state]
+            }
+        }
+    }
+    if {[llength $result] == 0} {
+        error "$state: no held node to measure"
+    }
+    return $result
+}
+
+# The held node furthest from its rail, the first of equals kept.
+proc ::lna_dc::furthest {distances} {
+    return [::body_dc::greatest $distances 2 "held node"]
 }
 
 # The junction probes of the picked devices and the current of the VDD
@@ -186,6 +254,10 @@ proc ::lna_dc::main {} {
     set sources [stage_sources $devices]
 
     set extra [dict create enabled [::body_dc::saturation_probes $sources]]
+    set holds [held_probes $devices $cell_ports]
+    foreach state $powered_down {
+        dict set extra $state $holds
+    }
     set results [::body_dc::run_states $folder $bench $states $header $netlist $cell_ports [probes $picked] $extra]
     set enabled [dict get $results enabled]
     set standby [dict get $results standby]
@@ -196,6 +268,7 @@ proc ::lna_dc::main {} {
     set off [dict create]
     set supplies {}
     set biases {}
+    set distances {}
     foreach state $powered_down {
         set values [dict get $results $state]
         dict set off $state $values
@@ -203,10 +276,12 @@ proc ::lna_dc::main {} {
         foreach entry [::body_dc::junction_biases $picked $values] {
             lappend biases [linsert $entry end $state]
         }
+        lappend distances {*}[held_distances $values $state]
     }
     lassign [larger_supply $supplies] supply_state off_amps
     lassign [::body_dc::largest_current [device_junctions $devices $picked $enabled]] current_device terminal amps
     lassign [::body_dc::largest_forward $biases] bias_device junction volts bias_state
+    lassign [furthest $distances] hold_net hold_rail hold_mv hold_state
 
     # device detail, not judged
     puts "corner $::env(SIGNOFF_CORNER), $::env(SIGNOFF_TEMP) C, VDD $::env(SIGNOFF_VDD) V, [llength $picked] body-biased devices, [llength $sources] stage current sources"
@@ -219,6 +294,11 @@ proc ::lna_dc::main {} {
     puts "largest junction current enabled: $current_device at $terminal"
     puts "largest forward bias with PD high: $bias_device $junction junction, $bias_state"
     puts "least stage source margin enabled: $margin_device"
+    foreach entry [lsort -real -decreasing -index 2 $distances] {
+        lassign $entry net rail mv state
+        puts [format "  held %-6s %-4s %9.3f mV  %s" $net $rail $mv $state]
+    }
+    puts "furthest held node with PD high: $hold_net from $hold_rail, $hold_state"
 
     # figures
     ::body_dc::print_figures [list \
@@ -227,6 +307,7 @@ proc ::lna_dc::main {} {
         ipd_ua         [expr {1e6 * $off_amps}] \
         ibody_ua       [expr {1e6 * abs($amps)}] \
         vj_pd_mv       [expr {1e3 * $volts}] \
+        vhold_pd_mv    $hold_mv \
         src_margin_mv  [expr {1e3 * $margin}]]
 }
 

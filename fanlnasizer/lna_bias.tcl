@@ -217,11 +217,19 @@ proc ::fan::lna::split_bias {design} {
     # Every stage NMOS returns to VSSS, which a stack of two NMOS switches
     # opens while ENI is low.  The stack cuts the leakage of the wide stage
     # PMOS, whose gates then sit at VDD.
-    lappend out "" "* footer of the stage NMOS, a stack of two, bypassed to VSS"
+    lappend out "" "* footer of the stage NMOS, a stack of two, bypassed to VSS, and the hold of VSSS"
     set footer_w [dict get $bias footer_w]
     set footer_ng [expr {max(1, round($footer_w / $finger))}]
     lappend out [mos MFT1 sg13_lv_nmos VSSS ENI NFT VSS $footer_w $l $footer_ng]
     lappend out [mos MFT2 sg13_lv_nmos NFT ENI VSS VSS $footer_w $l $footer_ng]
+
+    # With the footer open nothing would hold VSSS, and the core would rest
+    # on a balance of leakage currents, so a switch ties it to VDD while
+    # the amplifier is off.  Tied to VSS instead, it would bypass the
+    # footer's stack, and the off PMOS of every stage would leak into VSS
+    # through their NMOS (2.9 uA at ff_hot).  At VDD every node of the core
+    # lies at the PMOS sources' rail and no stage carries current.
+    lappend out [mos MHOLD sg13_lv_pmos VSSS ENI VDD VDD 1.0 0.13]
     lappend out {*}[capacitor CFT VSSS VSS [dict get $bias footer_pf] [expr {max(1, round([dict get $bias footer_pf] / 5.0))}]]
 
     lappend out "" "* stage gates: bias from PB through rppd, signal from the stage input"

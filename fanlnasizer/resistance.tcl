@@ -344,6 +344,16 @@ proc ::fan::resistance::drops {paths values} {
     return $result
 }
 
+# Entries {stage kind ...} in signal order, NMOS before PMOS.
+proc ::fan::resistance::ordered {entries} {
+    variable stages
+    return [lsort -command [list apply {{stages one two} {
+        set a [expr {2 * [lsearch $stages [lindex $one 0]] + ([lindex $one 1] eq "pmos")}]
+        set b [expr {2 * [lsearch $stages [lindex $two 0]] + ([lindex $two 1] eq "pmos")}]
+        expr {$a - $b}
+    }} $stages] $entries]
+}
+
 proc ::fan::resistance::mean {numbers} {
     if {[llength $numbers] == 0} {
         error "no value to average"
@@ -469,7 +479,7 @@ proc ::fan::resistance::run {args} {
     lappend lines "" "Drop of each tile's sources against the footer's drain (NMOS) or the VDD point of PB (PMOS)" ""
     lappend lines [format "  %-8s %-5s %-5s %9s %9s %9s %10s" corner stage kind "mA" "drop mV" "limit mV" "ohm"]
     dict for {name entries} $drops {
-        foreach entry $entries {
+        foreach entry [ordered $entries] {
             lassign $entry stage kind drop limit current
             lappend lines [format "  %-8s %-5s %-5s %9.3f %9.2f %9.2f %10.3f" $name $stage $kind $current $drop $limit \
                 [dict get $resistances [list $stage $kind]]]

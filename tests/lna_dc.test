@@ -210,10 +210,10 @@ proc tt_output {} {
     return $::tt_cache
 }
 
-test bench-figures {the bench prints exactly its six figures at tt} -body {
+test bench-figures {the bench prints exactly its seven figures at tt} -body {
     lassign [tt_output] status output message
     list $status [lmap {name value} [figures $output] {set name}] $message
-} -result {0 {idd_ma istandby_ua ipd_ua ibody_ua vj_pd_mv src_margin_mv} {}}
+} -result {0 {idd_ma istandby_ua ipd_ua ibody_ua vj_pd_mv vhold_pd_mv src_margin_mv} {}}
 
 test bench-margin-positive {every stage source of the split-gate design is saturated at tt} -body {
     lassign [tt_output] status output message
@@ -371,6 +371,57 @@ test junctions-largest-order {the summed fingers outweigh a larger single piece,
 test junctions-missing-probe {a piece without its junction probe value fails, naming it} -body {
     ::lna_dc::device_junctions $::finger_devices $::finger_picked {X1:ijs 0 X1:ijd 0 X2:ijs 0}
 } -returnCodes error -result {X2: no ijd probe value}
+
+# ----------------------------------------------------------------------------
+#  Nodes held in power-down
+# ----------------------------------------------------------------------------
+
+# The limit of the project's row on the furthest held node.
+proc hold_limit {} {
+    set text [::fan::read_file [file join $::test_root signoff lna.toml]]
+    if {![regexp {name   = "pd_hold"\n[^\[]*?max    = ([0-9.]+)} $text -> limit]} {
+        error "no row pd_hold with a max in signoff/lna.toml"
+    }
+    return $limit
+}
+
+test hold-just-past {a node 0.5 mV past the row's limit gives a figure over it, one 0.5 mV inside a figure within} -body {
+    set limit [hold_limit]
+    set past [dict create hold:VSS 0.0 hold:VDD 1.2 hold:S [expr {1.2 - ($limit + 0.5) / 1e3}] hold:NGA 0.0]
+    set inside [dict create hold:VSS 0.0 hold:VDD 1.2 hold:S [expr {1.2 - ($limit - 0.5) / 1e3}] hold:NGA 0.0]
+    list [expr {[lindex [::lna_dc::furthest [::lna_dc::held_distances $past powered_down]] 2] > $limit}] \
+        [expr {[lindex [::lna_dc::furthest [::lna_dc::held_distances $inside powered_down]] 2] > $limit}]
+} -result {1 0}
+
+test hold-further-order {of two nodes of unequal distance the further is reported, in either order of the states} -body {
+    set one [::lna_dc::held_distances {hold:VSS 0.0 hold:VDD 1.2 hold:S 1.190 hold:NGA 0.02} powered_down]
+    set two [::lna_dc::held_distances {hold:VSS 0.0 hold:VDD 1.2 hold:S 1.150 hold:NGA 0.01} powered_down_en]
+    list [lrange [::lna_dc::furthest [concat $one $two]] 0 1] [lindex [::lna_dc::furthest [concat $one $two]] 3] \
+        [lindex [::lna_dc::furthest [concat $two $one]] 3]
+} -result {{S VDD} powered_down_en powered_down_en}
+
+test hold-no-rail {an operating point without the rail's value fails} -body {
+    ::lna_dc::held_distances {hold:VSS 0.0 hold:S 1.1} powered_down
+} -returnCodes error -result {powered_down: no value of the rail VDD}
+
+test hold-no-nodes {an operating point with no held node fails} -body {
+    ::lna_dc::held_distances {hold:VSS 0.0 hold:VDD 1.2} powered_down
+} -returnCodes error -result {powered_down: no held node to measure}
+
+test hold-probes-missing {a netlist without a node of RFOUT fails, naming it} -body {
+    ::lna_dc::held_probes {{X1 sg13_lv_nmos {Y X VSSS BNA}} {X2 sg13_lv_nmos {S X VSSS BNB}}} {RFIN EN PD GAIN VDD VSS}
+} -returnCodes error -result {no node of RFOUT, which power-down must hold, in the netlist}
+
+test hold-probes-pieces {a held net is probed at its first piece, the rails at the ports} -body {
+    set devices {
+        {X1 sg13_lv_nmos {y__l1xt0 x__l2xt0 vsss__l3xt0 bna}}
+        {X2 sg13_lv_nmos {s x__l2xt1 vsss__l3xt1 bnb}}
+        {X3 sg13_lv_nmos {RFOUT s vsss__l3xt2 bnd}}
+        {X4 sg13_lv_pmos {pb pb VDD bpa}}
+    }
+    set probes [::lna_dc::held_probes $devices {RFIN RFOUT EN PD GAIN VDD VSS}]
+    list [dict get $probes hold:X] [dict get $probes hold:VSSS] [dict get $probes hold:RFOUT] [dict get $probes hold:VSS]
+} -result {v(xdut.x__l2xt0) v(xdut.vsss__l3xt0) v(rfout) v(vss)}
 
 # ----------------------------------------------------------------------------
 #  Cross-check of the source margin at tt

@@ -145,6 +145,11 @@ test worst-drop-order {of two paths of unequal drop the worse is reported, in ei
         [lrange [::fan::resistance::worst_drop [list $two $one]] 0 2]
 } -result {{D nmos 5.1} {D nmos 5.1}}
 
+test ordered-tiles {the report lists the tiles in signal order, NMOS before PMOS, whatever their order in} -body {
+    list [lmap entry [::fan::resistance::ordered {{D pmos} {A pmos} {D nmos} {A nmos}}] {join $entry _}] \
+        [lmap entry [::fan::resistance::ordered {{A nmos} {D nmos} {A pmos} {D pmos}}] {join $entry _}]
+} -result {{A_nmos A_pmos D_nmos D_pmos} {A_nmos A_pmos D_nmos D_pmos}}
+
 test worst-drop-empty {no drop to compare fails} -body {
     ::fan::resistance::worst_drop {}
 } -returnCodes error -result {no drop to compare}
