@@ -24,20 +24,22 @@ Cell         Content                                         Ports
 lna_core     stages A, B, C1, L, C2 and D with their         RFIN RFOUT GAIN VDD VSS, BNA to BND,
              dummies, RF, RD, the gain step (CGS, RG,        BPA to BPD, ENI PB VSSS
              MSWG, CGO and the holds), CIN, the six PMOS
-             coupling capacitors, the PMOS gate bias pairs
-             and the footer MFT1, MFT2 (76 devices)
+             coupling capacitors, the PMOS gate bias pairs,
+             the footer MFT1, MFT2 and the stage mirror's
+             diode MDP (77 devices)
 lna_body_ab  body dividers of A and B: RT, RM with its       PD VDD VSS BNA BNB BPA BPB PDB
              transmission gate, RB, and both bypasses
 lna_body_cl  the same for C1 and L                           PD VDD VSS BNC1 BNL BPC1 BPL PDB
 lna_body_cd  the same for C2 and D                           PD VDD VSS BNC2 BND BPC2 BPD PDB
 lna_decap    the four capacitors of 5 pF on VSSS             VSS VSSS
-lna_bias     control logic, constant-gm and VGS/R cores,     EN PD VDD VSS BPA ENI PB PDB
-             their sum, the stage mirror at PB and CPB
+lna_bias     control logic, constant-gm and VGS/R cores,     EN PD VDD VSS ENI PB PDB VSSS
+             their sum, the sink into PB, CPB and MHOLD
 ===========  ==============================================  =======================================
 
 The partition follows the signal. Every device with a drain or gate on
 X, Y, Z, S or RFOUT and every capacitor with a plate on one of them is in
-the core, so the periphery reaches the core only through DC nets: the
+the core, with the stage mirror's diode (section 2.3), so the periphery
+reaches the core only through DC nets: the
 supplies, PB, ENI, GAIN and the bodies. The placer refuses a periphery
 cell that shares any other net with the core and names the cell and the
 net (tests/assemble.test, lna-signal-net). A C path of one inversion,
@@ -106,8 +108,9 @@ give S and RFOUT 11.0 fF, Y 12.0 fF and Z 5.2 fF.
 2.2 Power wiring
 ----------------
 
-Every source strip carries a via from Metal1 to Metal3, and the sources of
-a tile are joined by a rail on Metal1, Metal2 and Metal3 under the tile. A
+The sources of a tile are joined by a rail on Metal1, Metal2 and Metal3
+under the tile, with a via stack from Metal1 to Metal3 every 0.48 um along
+it. A
 Metal3 strap as wide as the tile leads each NMOS rail down into the VSSS
 rail (3 um on Metal2 and Metal3, with Via2 arrays) and each PMOS rail up
 into the VDD rail (3 um on Metal5 and TopMetal1), which it meets through
@@ -118,6 +121,20 @@ MFT2's drain strap to MFT1's source rail, with a via on every strip. The
 footer is 41 um wide against the 104 um of the NMOS row, centred under it.
 The isolbox rings are tied to VDD by a Metal2 line under the NMOS row and
 a Metal5 spine at its right end.
+
+2.3 Stage mirror and the hold of VSSS
+-------------------------------------
+
+The stage PMOS take their gates from PB, which the diode MDP sets against
+VDD at its own source. MDP therefore stands in the core, right of the
+PMOS row at the row's height, in an n-well of its own with a guard ring
+tied down to the VSS rail on Metal4. Its source is strapped into the VDD
+rail, which runs on over it, and its gate and drain rise on Metal4 to PB's
+line, so PB is set against the VDD that the stage PMOS take (DR34). The
+sink that draws the mirror's current (MKSW and MK2) stays in lna_bias.
+
+While the amplifier is off the footer is open, and MHOLD in lna_bias, a
+PMOS of 1 um gated by ENI, ties VSSS to VDD (section 11).
 
 3 Periphery cells
 =================
@@ -130,7 +147,9 @@ a body of its own (the transmission gates' NMOS) in an isolbox whose ring
 is tied to VDD, a PMOS in an n-well of its own, an NMOS on VSS on the
 substrate, and a ladder of P+ Activ at VSS gives every slot a closed guard
 ring, 1 um from the isolbox or well. Every terminal leaves its slot on a
-Metal2 row to a vertical Metal3 trunk of its net, the cap_cmim column
+Metal2 row to a vertical Metal3 trunk of its net (a source on VDD, VSS or
+VSSS on a Metal2 rail under its tile with a via every 0.48 um and a 0.5 um
+stub with two vias at the trunk), the cap_cmim column
 stands right of the trunks, and the ports run up to the top edge of the
 cell, where they are pins on Metal3. Every other trunk carries a label of
 its net, so that an extractor keeps the names of the bodies and the inner
@@ -152,18 +171,21 @@ right until none of its Metal3 risers comes within 0.6 um of a riser
 already placed on the same heights. Each exit of the core's lower edge
 turns from Metal4 to Metal3 under the core and rises down to its track.
 The PMOS bodies and PB run on from the core's right edge and drop on
-Metal3 down its right side, the lowest track innermost, 1.2 um apart. VSS
-joins the core's rail at both of its ends on 2 um risers. The tracks are
+Metal3 down its right side, the lowest track innermost, 1.2 um apart. The
+periphery's VSS joins the core's rail at both of its ends on 2 um risers. The tracks are
 0.5 um wide for a signal or control net and 3 um for a supply, 0.8 um
 apart, and the nets of the core alone lie nearest the core.
 
-VDD comes to the core's rail at both ends. A TopMetal2 strap, 3 um wide,
-runs over the rail from end to end with a TopVia2 at each end and every
-20 um between them, and continues right past the drops, where it turns
-down to the VDD track of the channel. The VDD pin of the LNA is on that
-strap, so the periphery, and with it the stage mirror in lna_bias that
-sets PB, takes VDD at the same point that feeds the core (DR34). The pins
-of the top cell are listed below.
+VDD comes to the core's rail at both ends. A TopMetal2 strap, 6 um wide,
+runs over the rail from end to end with a TopVia2 every 2.5 um, and
+continues right past the drops, where it turns down to the VDD track of
+the channel. The VDD pin of the LNA is on that strap, and the VSS pin on
+the core's rail under the footer, where the stage current returns. A label
+of a placed cell that names a pin of the top cell is dropped when the cell
+is copied in, because Magic takes any label of a net as its port: with
+the periphery's labels in place the supply of the benches entered at a
+body cell's VDD label, 280 um of channel track from the core (section 9).
+The pins of the top cell are listed below.
 
 =====  ==========  ===============================================
 Pin    Layer       Place
@@ -173,7 +195,7 @@ RFOUT  Metal3      CGO's strap, at the core's right end
 EN     Metal4      left end of its track, at the cell's left edge
 PD     Metal4      the same
 GAIN   Metal4      the same
-VSS    Metal4      the same
+VSS    Metal3      the core's VSS rail under the footer
 VDD    TopMetal2   the strap's drop right of the core
 =====  ==========  ===============================================
 
@@ -187,11 +209,11 @@ layout-images``.
 ======
 
 The area of each part is listed below as ``fanlnasizer place`` draws it
-on 17258c4, with the cap_cmim area that it holds. The channel is the
+on 66f6a9b, with the cap_cmim area that it holds. The channel is the
 channel's height with its edge gaps over the cell's width, and the space
 is what the bounding box holds beyond the parts, so the column adds up to
 the bounding box (tests/assemble.test, lna-area-parts). signoff's figure
-for lna is 220133 um2.
+for lna is 219404 um2.
 
 ===========  ===========  ==============
 Part         Area (um2)   cap_cmim (um2)
@@ -201,10 +223,10 @@ lna_body_ab  8850         2667
 lna_body_cl  8850         2667
 lna_body_cd  8850         2667
 lna_decap    15329        13336
-lna_bias     36662        1334
+lna_bias     36486        1334
 channel      19414        0
-space        91980        0
-lna          220087       32691
+space        91428        0
+lna          219359       32691
 ===========  ===========  ==============
 
 The stretch row area holds the LNA to 20000 um2, which the capacitors
@@ -216,14 +238,15 @@ the channel empty.
 6 Checks
 ========
 
-``signoff run signoff/lna.toml`` on 17258c4 passed the kit's DRC on all
+``signoff run signoff/lna.toml`` on 66f6a9b passed the kit's DRC on all
 8 cells and LVS with device sizes on all 16 items, and its pex step
 extracted every cell. The kit's run_lvs.py (``make lvs-klayout``) matched
 every cell; for lna it matches the netlist that ``fanlnasizer place``
 writes from the cells' KLayout netlists (sch/lna_klayout.spice), which
 holds an isolbox for each of the 14 NMOS on a body of their own (8 in the
 core, 6 transmission gates). ``make check-rings`` (layout/check_layout.py)
-finds one closed ring at VSS around the core's 8 isolboxes and 6 n-wells,
+finds two closed rings at VSS around the core's 8 isolboxes and 7 n-wells
+(the row's ladder and the stage mirror's ring),
 every isolbox ring on VDD, and every N+ of lna within 4.8 um of a
 substrate tie outside nBuLay, against 20 um for LU.b. lna_decap holds no
 device layer, so it is checked as a passive cell, which the check accepts
@@ -247,7 +270,9 @@ untied_isolbox  the via that ties MNA_1's isolbox ring to the     ``make check-r
 
 The faults of the schematic rebuild the layout as well, so that their
 rows are judged on the faulted layout's extraction: half_width is caught
-there by row s11 and divider_cut by row ibody.
+there by row s11, divider_cut by row ibody and no_rail_hold (MHOLD left
+out) by row pd_hold. sign_flip stays pending while row nf fails without
+it, and sign_flip_rise is caught.
 
 6.1 Wide-line spacing
 ---------------------
@@ -278,7 +303,7 @@ checked against the kit's values on a lone Metal2 line of 100 um by 1 um:
 Magic gave 8.847 fF and the kit's typical values 1.818 fF of area and
 7.029 fF of edge (tests/parasitics.test, parasitics-metal2-line).
 
-``make parasitics`` on 17258c4 extracted the whole lna cell and gave the
+``make parasitics`` on 66f6a9b extracted the whole lna cell and gave the
 figures below, beside the floorplan estimate of the core and the figure
 of the core extracted alone (``make parasitics-core`` on c080a8f). It
 exits non-zero, because every net but RFIN is over its budget.
@@ -287,18 +312,18 @@ exits non-zero, because every net but RFIN is over its budget.
 Net      lna (fF)    Core alone  Estimate  Budget
 =======  ==========  ==========  ========  ==========
 RFIN     55.07       54.79       4.43      63.26
-X        46.21       46.08       6.44      35.00
-Y        29.34       29.31       20.10     10.00
-Z        28.18       28.16       13.72     10.00
-S        49.42       49.39       25.07     15.00
-RFOUT    27.30       27.22       17.24     10.00
-PGA      28.11       28.08       3.25      18.56
-PGB      27.89       27.74       5.75      16.31
-PGC1     12.88       12.86       2.78      8.94
-PGL      14.89       14.87       3.68      8.94
-PGC2     14.38       14.36       4.19      7.97
-PGD      33.13       33.31       7.52      17.82
-NGA      16.83       16.62       0.21      14.45
+X        46.22       46.08       6.44      35.00
+Y        29.38       29.31       20.10     10.00
+Z        28.24       28.16       13.72     10.00
+S        49.55       49.39       25.07     15.00
+RFOUT    27.35       27.22       17.24     10.00
+PGA      28.14       28.08       3.25      18.56
+PGB      27.95       27.74       5.75      16.31
+PGC1     12.91       12.86       2.78      8.94
+PGL      14.91       14.87       3.68      8.94
+PGC2     14.43       14.36       4.19      7.97
+PGD      33.16       33.31       7.52      17.82
+NGA      18.95       16.62       0.21      14.45
 NGC      16.94       16.50       1.09      14.45
 X:Y      0.98        0.98        0.00      1.00
 X:S      0.85        0.85        0.00      1.00
@@ -309,17 +334,18 @@ S:RFOUT  1.21        1.21        0.33      1.00
 =======  ==========  ==========  ========  ==========
 
 The periphery adds at most 0.4 fF to a signal net, because it meets the
-core through DC nets only. The estimate leaves out the capacitors' lower
+core through DC nets only. NGA gained 2.1 fF from the stage mirror's ring
+tie, which runs on Metal4 beside CGS's lower plate. The estimate leaves out the capacitors' lower
 plates (in the budgets of RFIN, the PG nets, NGA and NGC), the drain
 straps' vias and pads, and the fringe between a capacitor's own plates,
 which lies in parallel with the capacitor (X holds 12.0 fF to RFIN and 6.7
-fF to PGA and PGB, S 7.4 fF to PGD). Against the estimate Y carries 29.34
+fF to PGA and PGB, S 7.4 fF to PGD). Against the estimate Y carries 29.38
 fF to its 20.10 fF, a ratio of 1.46, close enough to catch a factor of 2.
 
 8 Rows after extraction
 =======================
 
-``signoff run signoff/lna.toml`` on 17258c4 held every row to Magic's
+``signoff run signoff/lna.toml`` on 66f6a9b held every row to Magic's
 extraction of lna, capacitance only. The worst figure of each binding row
 is listed below beside the plain schematic's (``fanlnasizer corners``) and
 the budgeted schematic's (``make budgeted``), both run on the same commit.
@@ -329,27 +355,30 @@ Row           Limit       Extracted        Plain            Budgeted         Ver
                                            schematic        schematic        after
                                                                              extraction
 ============  ==========  ===============  ===============  ===============  ==========
-s11           -10 dB      -12.45 ss_hot    -13.02 ff_cold   -10.91 ss_hot    met
-gain          14 dB       13.17 ss_hot     15.88 ss_hot     13.98 ss_hot     missed
-nf            4.5 dB      10.03 ss_hot     9.33 ss_hot      9.96 ss_hot      missed
+s11           -10 dB      -12.46 ss_hot    -13.02 ff_cold   -10.91 ss_hot    met
+gain          14 dB       13.13 ss_hot     15.88 ss_hot     13.98 ss_hot     missed
+nf            4.5 dB      10.04 ss_hot     9.33 ss_hot      9.96 ss_hot      missed
 idd           8 mA        7.73 ff_hot      7.72 ff_hot      7.72 ff_hot      met
-iip3          -10 dBm     -6.40 ss_cold    -7.39 ss_cold    -6.82 ss_cold    met
+iip3          -10 dBm     -6.39 ss_cold    -7.39 ss_cold    -6.82 ss_cold    met
 ibody         1 uA        0.90 ff_hot      0.48 ff_hot      0.48 ff_hot      met
 gain_low      4 to 10 dB  4.03 ss_hot,     5.09 ss_hot,     4.31 ss_hot,     met
-                          9.77 ff_cold     9.92 ff_cold     9.69 ff_cold
+                          9.78 ff_cold     9.92 ff_cold     9.69 ff_cold
 s11_low       -10 dB      -11.91 ss_hot    -13.68 ss_hot    -10.55 ss_hot    met
-ipd_static    1 uA        0.52 ff_hot      0.52 ff_hot      0.52 ff_hot      met
-standby       60 uA       49.12 ff_hot     48.87 ff_hot     48.86 ff_hot     met
-peaking       1 dB        1.80 ss_hot      0.98 ss_hot      1.47 ss_hot      missed
+ipd_static    1 uA        0.53 ff_hot      0.53 ff_hot      0.53 ff_hot      met
+standby       60 uA       49.13 ff_hot     48.88 ff_hot     48.88 ff_hot     met
+peaking       1 dB        1.81 ss_hot      0.98 ss_hot      1.47 ss_hot      missed
 src_margin    0 mV        192.1 ss_hot     192.4 ss_hot     192.4 ss_hot     met
-vj_pd         50 mV       0.66 ff_hot      0.66 ff_hot      0.66 ff_hot      met
+vj_pd         50 mV       10.40 ss_cold    0.87 tt_cold     1.13 ss_cold     met
+pd_hold       50 mV       10.40 ss_cold    0.87 tt_cold     1.13 ss_cold     met
 ============  ==========  ===============  ===============  ===============  ==========
 
-The mismatch rows follow on the same run: gain_mismatch 16.02 dB at tt
-(sample 14 of 40) is met, and nf_mismatch 8.05 dB (sample 12) follows row
+The mismatch rows follow on the same run: gain_mismatch 15.78 dB at tt
+(sample 24 of 40) is met, and nf_mismatch 8.16 dB (sample 24) follows row
 nf. Against the stage cells' layout (8.50 dB of gain, 2.05 dB in the low
 step, -9.90 dB of s11_low and 4.29 dB of peaking, all at ss_hot) the core
-wins 4.7 dB of gain and meets the low step and s11_low.
+wins 4.6 dB of gain and meets the low step and s11_low. The first lna
+built around the core (17258c4, before the mends of section 9 and the hold
+of section 11) gave 13.17 dB of gain and 1.80 dB of peaking at ss_hot.
 
 ibody is the junction current of each drawn device. Magic extracts every
 finger as a device of its own and puts the whole diffusion area of a node
@@ -362,7 +391,7 @@ and of B, which share their nets.
 ---------------------------------------
 
 Each signal net's wiring was removed in turn from the extracted netlist
-of the run above, and the sp bench was run at ss_hot on the result. The
+of the run on 17258c4, and the sp bench was run at ss_hot on the result. The
 change of each figure is listed below.
 
 ======  ============  ==============  ==============

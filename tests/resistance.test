@@ -12,7 +12,7 @@ proc case_paths {} {
 }
 
 proc case_values {} {
-    return [::fan::resistance::read_values [file join $::cases resistance_op.log]]
+    return [::fan::resistance::read_values [file join $::cases resistance_op.txt]]
 }
 
 # ----------------------------------------------------------------------------
@@ -91,7 +91,7 @@ test values-missing {a missing operating-point log fails} -body {
 } -returnCodes error -match glob -result {*no_such.log: no operating-point log}
 
 test values-garbled {a value that is no number fails, naming the line} -body {
-    ::fan::resistance::read_values [file join $::cases resistance_op_garbled.log]
+    ::fan::resistance::read_values [file join $::cases resistance_op_garbled.txt]
 } -returnCodes error -match glob -result {*holds no number}
 
 test values-no-supply {a log without the supply current fails} -body {
@@ -112,7 +112,7 @@ test deck-probes {the deck prints every node of the paths and the current and gm
 #  Limits
 # ----------------------------------------------------------------------------
 
-# From resistance_op.log: the footer's drain at 50 mV, A's source at 54 mV
+# From resistance_op.txt: the footer's drain at 50 mV, A's source at 54 mV
 # and D's at 55.1 mV, so D lies 0.1 mV past the 5 mV bound.  A's PMOS
 # source lies 0.5 mV below the mirror's at gm/ID 10 per volt, against 1 mV.
 test drops-case {each tile's drop and its limit: D's NMOS just past 5 mV, A's PMOS within the 1 mV of gm/ID 10} -body {
