@@ -605,17 +605,22 @@ signoff/pending for it.
      - Wire resistance is a setting of the pex step for both extractors,
        and the current-path check fails when the wire resistors on VDD,
        VSSS, NFT and X number zero.
-     - Not built yet (the wire-resistance step and the klayout-pex step).
-       own:pex:wire_resistance and own:pex:klayout_pex stand in
-       signoff/pending.
+     - ``fanlnasizer resistance`` (``make resistance``) counts the wire
+       resistors on VDD, VSSS, NFT and X and fails on a count of zero
+       (tests/resistance.test, wire-counts-bare). Magic's rc extraction of
+       66f6a9b held 1113, 559, 712 and 21 (Assembly of the LNA around the
+       RF core, layout, section 9.1). The klayout-pex step is not built;
+       own:pex:klayout_pex stands in signoff/pending.
    * - DR33
      - Wire resistance in CI at the measured slowdown of 3.4 times would
        take CI to 74 to 77 minutes.
      - medium
      - Wire resistance enters CI only when a whole ``.ci/run`` on two
        cores measures 50 minutes or less.
-     - Not built yet (the wire-resistance step). own:pex:wire_resistance
-       stands in signoff/pending.
+     - The timed ``.ci/run`` on two cores of a clean clone with lna
+       extracted with wire resistance, against the same run without it
+       (Assembly of the LNA around the RF core, layout, section 9.3);
+       own:pex:wire_resistance stands in signoff/pending with both times.
    * - DR34
      - Every PMOS gate sits at PB from the bias cell, so a VDD drop in the
        core comes off VSG one for one, and a 5 mV bound on the NMOS side
@@ -627,11 +632,13 @@ signoff/pending for it.
      - lna_core draws VDD on TopMetal1 over Metal5 with every PMOS source
        strap joined to it through via stacks on the width of the tile;
        lna feeds that rail at both ends from a TopMetal2 strap that holds
-       the VDD pin, and the periphery with the stage mirror that sets PB
-       takes VDD from the same strap (tests/assemble.test,
-       lna-vdd-both-ends; Assembly of the LNA around the RF core, layout,
-       section 4). The current-path check that measures the drop is not
-       built yet (the wire-resistance step).
+       the VDD pin (tests/assemble.test, lna-vdd-both-ends), and the
+       mirror diode MDP that sets PB stands in the core with its source on
+       the same rail. ``make resistance`` on 66f6a9b puts every PMOS
+       source within 1.44 mV of MDP's against limits of 1.49 to 1.67 mV
+       from each tile's gm/ID (Assembly of the LNA around the RF core,
+       layout, sections 2.3 and 9.1; tests/resistance.test,
+       drops-pmos-past).
 
 
 6 What the reviews could not see

@@ -440,24 +440,116 @@ Three attempts are recorded against the gain and peaking rows.
    reach holds 14 dB at ss_hot on that budget, so the committed sizing is
    kept.
 
-9 Wire resistance
-=================
+9 Wire resistance and current paths
+===================================
 
-The lna cell is extracted with capacitance only. A trial on the stage
-cells' layout with ``parasitics = "rc"`` gave 4642 wire resistors, on
-which the dc bench at tt drew 3.51 mA against 6.93 mA without them,
-because the stage sources met their trunks through one stub and one via
-each (61 ohm from B's sources to the footer). The core draws the current
-paths as power wiring (section 2.2), and its extraction with wire
-resistance is the next step. With resistance an sp run took about 55 s of
-a core against 16 s without it, which the CI budget has not yet been
-measured to carry.
+9.1 The current-path report
+---------------------------
+
+``make resistance`` extracts lna with wire resistance (signoff/lna_rc.toml,
+which signoff/make_rc.sh writes from signoff/lna.toml with ``parasitics =
+"rc"`` on lna and a name of its own), extracts it again without, and runs
+``fanlnasizer resistance`` on both (build/resistance/report.txt). The step
+counts the wire resistors on VDD, VSSS, NFT and X and fails when any count
+is zero, so that two netlists without resistors can never pass (DR32,
+tests/resistance.test, wire-counts-bare). It runs the enabled operating
+point of the dc bench at tt and ff_hot on both netlists and fails when
+the supply current with wire resistance differs by more than 2 percent,
+when a source of an NMOS tile lies more than 5 mV above the mean of the
+footer's drain terminals, or when a source of a PMOS tile lies further
+from the mirror diode's source, the VDD point of PB, than 1 percent of its
+stage current over the tile's own gm/ID. For each tile it also gives the
+effective resistance of its path, from its source terminals to the
+footer's drain or to the mirror's source, solved on the net's resistors
+alone (tests/resistance.test, effective-ladder, against a hand-solved
+ladder). On 66f6a9b the step reported the figures below, and it fails.
+
+==========  ======  ======  ======  ==========  ==========
+Tile        ohm     mA, tt  mV, tt  mA, ff_hot  mV, ff_hot
+==========  ======  ======  ======  ==========  ==========
+A, NMOS     1.60    1.962   5.18    2.175       5.75
+B, NMOS     1.79    1.573   4.91    1.741       5.44
+C1, NMOS    4.40    0.388   4.10    0.429       4.56
+L, NMOS     4.43    0.411   4.26    0.472       4.83
+C2, NMOS    5.09    0.275   3.70    0.314       4.17
+D, NMOS     2.00    1.837   5.27    2.051       5.88
+A, PMOS     14.40   1.962   1.17    2.175       1.44
+B, PMOS     14.56   1.576   1.00    1.756       1.26
+C1, PMOS    17.30   0.399   0.37    0.450       0.60
+L, PMOS     17.25   0.399   0.32    0.451       0.54
+C2, PMOS    18.66   0.267   -0.26   0.302       0.38
+D, PMOS     14.07   1.842   0.77    2.049       1.00
+==========  ======  ======  ======  ==========  ==========
+
+The limit of a PMOS tile is 1.49 to 1.50 mV at tt and 1.64 to 1.67 mV at
+ff_hot (gm/ID of 6.0 to 6.7 per volt). The netlist held 1113 wire
+resistors on VDD, 559 on VSSS, 712 on NFT and 21 on X. The supply current
+is 6.687 mA with wire resistance against 6.927 mA without at tt (-3.46
+percent) and 7.427 against 7.731 mA at ff_hot (-3.93 percent), so the
+current and the NMOS tiles of A, B and D miss their limits, and every
+PMOS tile holds its limit.
+
+The resistance of one strap and one via stack was checked by hand against
+the kit's extraction values (Magic's rules: 88 mohm a square on Metal2 to
+Metal5, 9 ohm for each of Via1 to Via4, 2.2 ohm for TopVia1). The mirror
+diode's source rail carries three stacks from Metal1 to Metal3 (18 ohm
+each, 6.0 ohm together), its Metal3 strap is 1.52 um wide and 6.75 um long
+(0.39 ohm), and one 2 by 2 stack from Metal3 to TopMetal1 joins it to the
+VDD rail (2.25 + 2.25 + 0.55 = 5.05 ohm), 11.4 ohm in all, and about 1.7
+ohm more through the diffusion contacts of its two source strips. A PMOS
+tile of A adds about 1.3 ohm on its side (80 source contacts, 33 stacks
+along its rail, 9 stacks into the rail and the rail between them), so the
+hand calculation gives 14.4 ohm from A's PMOS sources to the mirror's,
+against 14.40 ohm in the report.
+
+9.2 Attempts
+------------
+
+The current paths were mended in the steps below, each run through the
+report above on its own extraction (``signoff extract`` on a copy of
+signoff/lna.toml with ``parasitics = "rc"``, and the operating point at
+tt). The figures are the supply current with and without wire
+resistance, the worst NMOS tile above the footer's drain, and the span of
+the PMOS sources less the mirror diode's source.
+
+====  ============================================  ============  ==========  ================
+Step  Change                                        mA, rc/plain  NMOS, mV    PMOS, mV
+====  ============================================  ============  ==========  ================
+0     lna built around the core (17258c4)           4.92 / 6.93   not         sources 80 mV
+                                                                  measured    below the pin
+1     the top cell's pins as the only labels of     6.28 / 6.93   6.2         -0.8 to 1.2
+      their nets
+2     VSS pin on the core's rail under the          6.62 / 6.93   6.6         0.0 to 3.5
+      footer, TopMetal2 strap of 6 um with a
+      TopVia2 every 2.5 um
+3     a via stack every 0.48 um along every         6.67 / 6.93   5.3         0.0 to 3.8
+      source rail of the core
+4     the mirror diode MDP moved into the core,     6.58 / 6.93   5.3         -1.2 to 0.2
+      on the VDD rail
+5     the periphery's supply sources on Metal2      6.69 / 6.93   5.3         -1.2 to 0.3
+      rails with a via every 0.48 um (66f6a9b)
+====  ============================================  ============  ==========  ================
+
+In step 0 Magic had taken a body cell's VDD label as the port, so the
+benches' supply entered 280 um of channel track from the core. Two
+further trials were not kept: a VSSS rail of 5 um against 3 um lowered the
+worst NMOS drop by 0.2 mV, and periphery trunks of 2 um against 0.8 um
+moved the current by less than 0.1 percent. After step 5 the NMOS drop
+lies mostly inside the tiles, in the diffusion contacts and the Metal1
+strips of the kit's PCell, and the 3.5 percent of current that is still
+missing follows the stage currents, which fall by 3.5 to 4 percent
+together with the reference that the bias cell mirrors into PB.
+
+9.3 Sign-off with wire resistance
+---------------------------------
+
+@RCRUN@
 
 10 Crossings
 ============
 
 ``tclsh benches/crossings.tcl lna build/extracted/lna.spice`` ran the dc
-bench and the sp deck once, outside CI, on the extraction of 17258c4 at the
+bench and the sp deck once, outside CI, on the extraction of 66f6a9b at the
 crossings that the ranges allow but the seven corners leave out. The
 figures are listed below.
 
@@ -465,33 +557,84 @@ figures are listed below.
 Crossing        idd mA  standby    ipd uA   ibody uA   src mV    s11 dB  gain    gain_low
                         uA                                               dB      dB
 ==============  ======  =========  =======  =========  ========  ======  ======  =========
-ss_cold_1v0     3.77    29.84      -0.85    0.00       93.5      -11.27  11.12   2.78
-ff_hot_1v0      6.14    39.90      0.50     0.21       99.0      -11.85  12.44   4.36
-ss_cold_bcs     7.14    47.30      0.00     0.00       182.1     -13.08  16.86   8.43
-ss_hot_bcs      7.63    47.63      0.02     0.82       131.9     -12.42  13.48   4.36
-ff_cold_wcs     6.33    39.85      0.00     0.00       331.5     -13.55  17.90   8.91
-ff_hot_wcs      6.34    40.61      0.52     0.83       322.2     -12.83  14.41   4.88
-ff_hot_wcs_1v0  5.06    32.98      0.49     0.21       153.9     -11.56  11.62   3.61
-sf_hot          7.35    43.71      0.08     0.83       182.2     -12.86  14.70   5.38
-fs_hot          6.70    43.82      0.21     0.84       273.2     -12.71  13.91   4.33
+ss_cold_1v0     3.77    29.84      0.00     0.00       93.5      -11.28  11.07   2.77
+ff_hot_1v0      6.14    39.91      0.51     0.21       99.0      -11.86  12.40   4.36
+ss_cold_bcs     7.14    47.30      0.00     0.00       182.1     -13.09  16.83   8.44
+ss_hot_bcs      7.63    47.64      0.02     0.82       131.9     -12.43  13.45   4.36
+ff_cold_wcs     6.33    39.85      0.00     0.00       331.5     -13.56  17.87   8.92
+ff_hot_wcs      6.34    40.62      0.53     0.84       322.2     -12.84  14.37   4.88
+ff_hot_wcs_1v0  5.06    32.99      0.50     0.21       153.9     -11.57  11.57   3.61
+sf_hot          7.35    43.71      0.08     0.83       182.2     -12.88  14.66   5.38
+fs_hot          6.70    43.85      0.24     0.85       273.2     -12.72  13.87   4.33
 ==============  ======  =========  =======  =========  ========  ======  ======  =========
 
 At 1.2 V every crossing holds s11, idd, ibody, the source margin, the low
 step and the power-down current. The gain misses 14 dB at ss_hot_bcs
-(13.48 dB) and fs_hot (13.91 dB) as it does at ss_hot. At 1.0 V, where
+(13.45 dB) and fs_hot (13.87 dB), as it does at ss_hot. At 1.0 V, where
 the specification's rows are stretch rows, the gain and the low step fall
-further. At ss_cold_1v0 the powered-down supply current reads -0.85 uA:
-with PD high the core rail VSSS is held by nothing, so the core rests on a
-balance of leakage currents, and the reading is no measurement of
-leakage. Every forward junction stays under 1 mV with PD high at every
-crossing.
+further. On 17258c4, before the core was held in power-down, the
+powered-down current read -0.85 uA at ss_cold_1v0, a balance of leakage
+currents on a floating rail; with VSSS held it reads 0.00005 uA. Every
+forward junction stays under 9 mV with PD high at every crossing.
 
-11 Not built
+11 Power-down
+=============
+
+While the amplifier is off (PD high, or EN low) ENI is low: the footer is
+open, MDPOFF pulls PB to VDD and every PMOS gate follows through its gate
+pair, and MHOLD, a PMOS of 1 um in lna_bias, ties VSSS to VDD. Every node
+of the core then lies at VDD, the rail of the stage PMOS sources, and no
+stage carries current: the stage PMOS are off, and each NMOS has its
+source at VDD. The gain-step nodes NGA, NGB and NGC sit at VSS through
+their hold resistors. Tied to VSS instead, VSSS would bypass the footer's
+stack, and the off PMOS of every stage would leak into VSS through their
+NMOS: a first trial with an NMOS to VSS drew 2.9 uA at ff_hot and left the
+signal nodes 80 to 125 mV above VSS on diode-connected NMOS. The footer's
+stack now stands between VDD and VSS and sets the powered-down current.
+
+The dc bench measures every held node (VSSS, X, Y, Z, S, RFOUT, PB and the
+PG nets against VDD, NGA, NGB and NGC against VSS) in both powered-down
+states, EN low and EN high, and prints the distance of the furthest as
+vhold_pd_mv, which the project's row pd_hold holds to 50 mV
+(tests/lna_dc.test, hold-just-past, hold-further-order). The fault
+no_rail_hold, which leaves MHOLD out, puts the furthest node 0.91 to
+1.19 V from its rail on the schematic and is caught by the row. The run on
+66f6a9b gave the figures below on the extraction.
+
+=======  =======  ===============  ==========  =========  ==========
+Corner   Node     State            Distance    ipd (uA)   standby
+                                   (mV)                   (uA)
+=======  =======  ===============  ==========  =========  ==========
+tt       X        EN high          0.04        0.0026     43.12
+tt_cold  Z        EN high          0.25        0.0004     43.39
+tt_hot   VSSS     EN low           0.19        0.1349     43.77
+ss_cold  Z        EN high          10.40       0.0001     39.05
+ss_hot   Z        EN low           0.09        0.0236     39.37
+ff_cold  S        EN low           0.03        0.0018     48.48
+ff_hot   VSSS     EN low           0.59        0.5324     49.13
+=======  =======  ===============  ==========  =========  ==========
+
+At ss_cold Z rests 10.4 mV below VDD, and the drain of C1's PMOS then
+faces its well 10.4 mV forward, the largest forward bias of row vj_pd
+(50 mV). ``tclsh benches/pd_sweep.tcl build/extracted/lna.spice`` swept
+the powered-down current over the supply from 0.90 to 1.32 V, once outside
+CI, with PD tied to VDD and EN low and high. At ff_hot it rises smoothly
+from 0.49 to 0.55 uA in both states (0.53 uA at 1.2 V). At ss_cold with EN
+low it rises smoothly from 0.00003 to 0.0002 uA. At ss_cold with EN high
+it stays below 0.0007 uA, but it steps between two branches (about 0.0004
+and 0.0001 uA) at 0.99 and 1.10 V and reads -1.26 and +1.06 uA at the
+single points 0.92 and 1.18 V, where ngspice's gmin and source stepping
+fail on the unlabelled middle nodes of two PMOS gate pairs; an operating
+point at 0.92 V alone fails the same way. That sweep is not smooth, and
+the cause of the second branch has not been found.
+
+12 Not built
 ============
 
-lna is not extracted with wire resistance, and the current paths of the
-core have not been measured. The core rail VSSS and the nodes of the
-signal path have no DC path to a rail while PD is high. The area of lna is
-not compacted: the bias cell's single column of slots sets the height of
-the periphery row (section 5). No VDD decoupling other than the
-capacitance of the body bypasses and CPB is drawn.
+lna is extracted with capacitance only in CI (section 9.3). The current
+paths miss the 2 percent of supply current and the 5 mV of three NMOS
+tiles (section 9.1). The area of lna is not compacted: the bias cell's
+single column of slots sets the height of the periphery row (section 5).
+No VDD decoupling other than the capacitance of the body bypasses and CPB
+is drawn. The powered-down current at ss_cold with EN high has a second
+branch and two points that do not converge (section 11).
