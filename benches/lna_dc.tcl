@@ -58,8 +58,9 @@ proc ::lna_dc::body_devices {devices} {
 # Junction currents of each drawn device as {device net amps}: the pieces
 # that share all four nets (the fingers of one device, which an extractor
 # splits, and whose diffusion area Magic lumps onto one piece) are summed
-# at each diffusion net.  The device is named by its first piece and the
-# count of the others.
+# at each diffusion net.  The pieces of a net that an extraction with wire
+# resistance cuts (NET__label3xt1) count as the net.  The device is named
+# by its first piece and the count of the others.
 proc ::lna_dc::device_junctions {devices picked values} {
     set gates [dict create]
     foreach device $devices {
@@ -69,7 +70,12 @@ proc ::lna_dc::device_junctions {devices picked values} {
     set members [dict create]
     foreach device $picked {
         lassign $device name kind drain source body
-        set key [list $kind [dict get $gates $name] $body {*}[lsort [list $drain $source]]]
+        set nets [lmap node [list $drain $source $body [dict get $gates $name]] {
+            regsub {__label\d+x[tn]\d+$} $node {} node
+            set node
+        }]
+        lassign $nets drain source body gate
+        set key [list $kind $gate $body {*}[lsort [list $drain $source]]]
         dict lappend members $key $name
         foreach terminal {ijs ijd} net [list $source $drain] {
             if {![dict exists $values $name:$terminal]} {

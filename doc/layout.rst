@@ -543,7 +543,59 @@ together with the reference that the bias cell mirrors into PB.
 9.3 Sign-off with wire resistance
 ---------------------------------
 
-@RCRUN@
+A whole ``.ci/run`` on two cores (``taskset -c 0,1``) of a clean clone
+took 2129 s with lna extracted with capacitance only (888762f) and 4071 s
+with ``parasitics = "rc"`` on lna (99e01d3 with that one setting, the fault
+rebuilds included; the klayout-pex path and its fallback are not built).
+With wire resistance the rows took 2854 s against 1110 s and the faults
+415 s against 210 s. The run exceeds the 50 minutes that wire resistance
+may take in CI, so lna stays extracted with capacitance only in CI and
+own:pex:wire_resistance stands in signoff/pending with both times.
+
+``signoff run signoff/lna_rc.toml`` judged every row on the extraction with
+wire resistance on 66f6a9b, outside CI. The worst figure of each binding
+row is listed below beside the same row without wire resistance (section
+8).
+
+============  ==========  ===============  ===============  ==========
+Row           Limit       With wire        Capacitance      Verdict
+                          resistance       only             with wire
+                                                            resistance
+============  ==========  ===============  ===============  ==========
+s11           -10 dB      -11.36 ss_hot    -12.46 ss_hot    met
+gain          14 dB       9.87 ss_hot      13.13 ss_hot     missed
+nf            4.5 dB      11.36 ss_hot     10.04 ss_hot     missed
+idd           8 mA        7.43 ff_hot      7.73 ff_hot      met
+iip3          -10 dBm     -7.11 ss_cold    -6.39 ss_cold    met
+ibody         1 uA        0.22 ff_hot      0.90 ff_hot      met
+gain_low      4 to 10 dB  4.92 ss_hot,     4.03 ss_hot,     missed
+                          11.71 ff_cold    9.78 ff_cold
+s11_low       -10 dB      -10.46 ss_hot    -11.91 ss_hot    met
+ipd_static    1 uA        0.53 ff_hot      0.53 ff_hot      met
+standby       60 uA       48.71 ff_hot     49.13 ff_hot     met
+peaking       1 dB        2.91 ss_hot      1.81 ss_hot      missed
+src_margin    0 mV        166.8 ss_hot     192.1 ss_hot     met
+vj_pd         50 mV       0.66 ff_hot      10.40 ss_cold    met
+pd_hold       50 mV       1.00 ss_cold     10.40 ss_cold    met
+============  ==========  ===============  ===============  ==========
+
+gain_mismatch falls to 12.73 dB at tt (sample 24 of 40) and nf_mismatch
+rises to 9.42 dB. NF includes the gate resistance of the input devices,
+and ipd_static and standby the resistance of the power-down path. ibody is
+the figure of the dc bench after it counts the pieces of a net that wire
+resistance cuts as the net (tests/lna_dc.test, junctions-pieces), taken on
+the rc extraction of 99e01d3 at ff_hot; the run on 66f6a9b, before that
+change, read 0.044 uA, summing no fingers. In that run the fault
+divider_cut read 0.91 uA and was not caught; with the change it reads
+2.73 uA on the same faulted netlist.
+
+The wire resistance costs 3.3 dB of gain at ss_hot. Shorting the wire
+resistors of one group of nets at a time in that extraction (sp bench at
+ss_hot) gives back 1.5 dB with the signal nets X, Y, Z, S, RFOUT and RFIN
+(RFOUT 0.6, S 0.4, X 0.3 dB alone), 0.9 dB with the supplies VDD, VSS,
+VSSS and NFT, and 0.5 dB with PB and the PG nets; with every wire resistor
+shorted the gain is 13.14 dB. The cost is spread over the signal path, and
+no one line carries it.
 
 10 Crossings
 ============
@@ -631,8 +683,9 @@ the cause of the second branch has not been found.
 12 Not built
 ============
 
-lna is extracted with capacitance only in CI (section 9.3). The current
-paths miss the 2 percent of supply current and the 5 mV of three NMOS
+lna is extracted with capacitance only in CI, and on the extraction with
+wire resistance gain, gain_low, peaking and gain_mismatch miss (section
+9.3). The current paths miss the 2 percent of supply current and the 5 mV of three NMOS
 tiles (section 9.1). The area of lna is not compacted: the bias cell's
 single column of slots sets the height of the periphery row (section 5).
 No VDD decoupling other than the capacitance of the body bypasses and CPB

@@ -368,6 +368,22 @@ test junctions-largest-order {the summed fingers outweigh a larger single piece,
     list [lrange $one 0 1] [format %.3g [lindex $one 2]] [lindex $two 1] [format %.3g [lindex $two 2]]
 } -result {{X1+1 VDD} -7e-07 VDD -7e-07}
 
+test junctions-pieces {pieces of one net cut by wire resistance count as the net} -body {
+    set devices {
+        {X1 sg13_lv_pmos {Y__label1xt0 PGA__label2xt0 VDD__label3xt0 BPA__label4xt0}}
+        {X2 sg13_lv_pmos {VDD__label3xt1 PGA__label2xt1 Y__label1xt1 BPA__label4xt0}}
+    }
+    set picked {
+        {X1 pmos Y__label1xt0 VDD__label3xt0 BPA__label4xt0}
+        {X2 pmos VDD__label3xt1 Y__label1xt1 BPA__label4xt0}
+    }
+    set values {X1:ijs -3e-7 X1:ijd -1e-9 X2:ijs -2e-9 X2:ijd -4e-7}
+    lmap entry [::lna_dc::device_junctions $devices $picked $values] {
+        lassign $entry name net amps
+        list $name $net [format %.3g $amps]
+    }
+} -result {{X1+1 VDD -7e-07} {X1+1 Y -3e-09}}
+
 test junctions-missing-probe {a piece without its junction probe value fails, naming it} -body {
     ::lna_dc::device_junctions $::finger_devices $::finger_picked {X1:ijs 0 X1:ijd 0 X2:ijs 0}
 } -returnCodes error -result {X2: no ijd probe value}
