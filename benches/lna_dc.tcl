@@ -55,6 +55,13 @@ proc ::lna_dc::body_devices {devices} {
     return [::body_dc::pick_devices $devices [dict get $bench bodies]]
 }
 
+# The net of a node without the piece that an extraction with wire
+# resistance appends (NET__label3xt1).
+proc ::lna_dc::net_of {node} {
+    regsub {__label\d+x[tn]\d+$} $node {} node
+    return $node
+}
+
 # Junction currents of each drawn device as {device net amps}: the pieces
 # that share all four nets (the fingers of one device, which an extractor
 # splits, and whose diffusion area Magic lumps onto one piece) are summed
@@ -70,10 +77,7 @@ proc ::lna_dc::device_junctions {devices picked values} {
     set members [dict create]
     foreach device $picked {
         lassign $device name kind drain source body
-        set nets [lmap node [list $drain $source $body [dict get $gates $name]] {
-            regsub {__label\d+x[tn]\d+$} $node {} node
-            set node
-        }]
+        set nets [lmap node [list $drain $source $body [dict get $gates $name]] {net_of $node}]
         lassign $nets drain source body gate
         set key [list $kind $gate $body {*}[lsort [list $drain $source]]]
         dict lappend members $key $name
@@ -112,8 +116,7 @@ proc ::lna_dc::held_probes {devices ports} {
     set found [dict create]
     foreach device $devices {
         foreach node [lindex $device 2] {
-            regsub {__.*$} $node {} net
-            set net [string toupper $net]
+            set net [string toupper [net_of $node]]
             if {![dict exists $found $net]} {
                 dict set found $net $node
             }

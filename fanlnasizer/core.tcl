@@ -38,6 +38,10 @@ namespace eval ::fan::core {
     variable track_pitch 0.80
     variable riser_pitch 0.80
     variable cap_gap     2.00
+
+    # input block: capacitors between each other and left of the X bus
+    variable block_cap_gap 3.00
+    variable block_gap   4.00
 }
 
 # ----------------------------------------------------------------------------
@@ -527,6 +531,26 @@ proc ::fan::core::ring_h {x1 x2 y} {
 proc ::fan::core::ring_v {x y1 y2} {
     variable ring_width
     ::fan::place::ring_bar $x $y1 [expr {$x + $ring_width}] $y2
+}
+
+# A closed guard ring whose bars start at (x1, y1) and (x2, y2), the outer
+# edge at the left and bottom, the inner at the right and top.
+proc ::fan::core::ring_box {x1 y1 x2 y2} {
+    variable ring_width
+    ring_v $x1 $y1 [expr {$y2 + $ring_width}]
+    ring_v $x2 $y1 [expr {$y2 + $ring_width}]
+    ring_h [expr {$x1 + $ring_width}] $x2 $y1
+    ring_h [expr {$x1 + $ring_width}] $x2 $y2
+}
+
+# A PMOS tile's source rail strapped up on Metal3 into the VDD rail at
+# height vdd_y, with a stack to TopMetal1 every 1.8 um of its width.
+proc ::fan::core::strap_up {source vdd_y} {
+    lassign $source x1 x2 y1 y2
+    ::fan::place::box Metal3.drawing $x1 $y1 $x2 [expr {$vdd_y + 0.5}]
+    for {set x [expr {$x1 + 0.45}]} {$x <= $x2 - 0.45 + 1e-6} {set x [expr {$x + 1.8}]} {
+        ::fan::place::via Metal3 TopMetal1 $x $vdd_y 2 2
+    }
 }
 
 # A line on a metal from (x1, y) to (x2, y), width w.

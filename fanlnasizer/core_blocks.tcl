@@ -1,5 +1,5 @@
 # ============================================================================
-#  core_blocks.tcl      channel, input block and gain step of the core
+#  core_blocks.tcl      channel, input block, gain step and mirror of the core
 # ============================================================================
 
 # ----------------------------------------------------------------------------
@@ -296,7 +296,7 @@ proc ::fan::core::draw_input {roles rows channel} {
         lassign $trial caps_order xs
         set saved $::fan::place::records
         set trunk [dict create [lindex $nets 0] [lindex $xs 0] [lindex $nets 1] [lindex $xs 1]]
-        set result [::fan::stages::draw_block [concat $outer $caps_order] [llength $outer] $bus_x $centre $trunk]
+        set result [::fan::core::draw_block [concat $outer $caps_order] [llength $outer] $bus_x $centre $trunk]
         set leads [lindex $result 5]
         set clash 0
         foreach k {0 1} j {1 0} {
@@ -508,6 +508,115 @@ proc ::fan::core::draw_step {roles rows footer xr ports} {
         bottom [expr {min($bank_y - 4.0, $ny - 0.5)}] top $yT]
 }
 
+# The capacitors of the gate bus in a block left of it, centred on height
+# centre, filled column by column from the left: count outer ones, whose
+# lower plates are joined on Metal5 and led to the block's left edge, then
+# the inner ones, whose lower plates run on Metal5 to their trunks and so
+# must stand in the rightmost column.  Each row's top plates are joined on
+# TopMetal1 and strapped to the bus.  Returns the strap heights, the
+# block's left, bottom and top, the outer pin {net x y} and the lead
+# heights of each trunk net.
+proc ::fan::core::draw_block {caps count bus_x centre trunk} {
+    variable block_cap_gap
+    variable block_gap
+    set rows [expr {[llength $caps] > 1 ? 2 : 1}]
+    set columns [expr {([llength $caps] + $rows - 1) / $rows}]
+
+    # column widths, row heights and each row's shortest capacitor
+    set widths [lrepeat $columns 0.0]
+    set heights [lrepeat $rows 0.0]
+    set shortest [lrepeat $rows 1e9]
+    set index 0
+    foreach device $caps {
+        set column [expr {$index / $rows}]
+        set row [expr {$index % $rows}]
+        lset widths $column [expr {max([lindex $widths $column], [dict get $device w])}]
+        lset heights $row [expr {max([lindex $heights $row], [dict get $device l])}]
+        lset shortest $row [expr {min([lindex $shortest $row], [dict get $device l])}]
+        incr index
+    }
+    set total_h [expr {[::tcl::mathop::+ {*}$heights] + ($rows - 1) * $block_cap_gap}]
+    set total_w [expr {[::tcl::mathop::+ {*}$widths] + ($columns - 1) * $block_cap_gap}]
+    set block_right [expr {$bus_x - $block_gap}]
+    set block_left [expr {$block_right - $total_w}]
+    set block_bottom [expr {$centre - $total_h / 2.0}]
+
+    # origins
+    set xs {}
+    set x $block_left
+    foreach width $widths {
+        lappend xs $x
+        set x [expr {$x + $width + $block_cap_gap}]
+    }
+    set ys {}
+    set y $block_bottom
+    foreach height $heights {
+        lappend ys $y
+        set y [expr {$y + $height + $block_cap_gap}]
+    }
+
+    # capacitors, inner lower plates led right to their trunks
+    set leads [dict create]
+    set index 0
+    set outer_net ""
+    foreach device $caps {
+        set column [expr {$index / $rows}]
+        set row [expr {$index % $rows}]
+        set cx [lindex $xs $column]
+        set cy [lindex $ys $row]
+        set w [dict get $device w]
+        set l [dict get $device l]
+        ::fan::place::pcell [dict get $device name] cmim $cx $cy 0 \
+            [dict create w [format %gu $w] l [format %gu $l]]
+        set bottom_net [lindex [dict get $device nodes] 1]
+        if {$index >= $count} {
+            if {$column != $columns - 1} {
+                error "[dict get $device name]: a capacitor led to a trunk stands left of another"
+            }
+            set tx [dict get $trunk $bottom_net]
+            set by [expr {$cy + $l * 0.3}]
+            ::fan::place::box Metal5.drawing [expr {$cx + $w}] [expr {$by - 0.5}] [expr {$tx + 0.5}] [expr {$by + 0.5}]
+            ::fan::place::via Metal3 Metal5 $tx $by 2 2
+            dict lappend leads $bottom_net $by
+        } else {
+            set outer_net $bottom_net
+        }
+        incr index
+    }
+
+    # outer lower plates: a bar between neighbours in a row and a spine
+    # down the block's left edge
+    set index 0
+    foreach device [lrange $caps 0 [expr {$count - 1}]] {
+        set column [expr {$index / $rows}]
+        set row [expr {$index % $rows}]
+        set next [expr {$index + $rows}]
+        if {$next < $count} {
+            set by [expr {[lindex $ys $row] + [lindex $shortest $row] * 0.3}]
+            ::fan::place::box Metal5.drawing [expr {[lindex $xs $column] + [dict get $device w]}] [expr {$by - 0.5}] \
+                [lindex $xs $column+1] [expr {$by + 0.5}]
+        }
+        incr index
+    }
+    set pin {}
+    if {$count > 0} {
+        set spine_top [expr {[lindex $ys [expr {min($count, $rows) - 1}]] + [lindex $heights [expr {min($count, $rows) - 1}]]}]
+        ::fan::place::box Metal5.drawing [expr {$block_left - 0.6}] $block_bottom [expr {$block_left + 0.4}] $spine_top
+        set pin [list $outer_net [expr {$block_left - 0.1}] [expr {($block_bottom + $spine_top) / 2.0}]]
+    }
+
+    # top plates: a strap through each row to the bus
+    set straps {}
+    foreach y $ys short $shortest {
+        set sy [expr {$y + $short * 0.7}]
+        ::fan::place::box TopMetal1.drawing [expr {$block_left + 1.0}] [expr {$sy - 1.0}] [expr {$bus_x + 0.9}] [expr {$sy + 1.0}]
+        ::fan::place::via Metal3 TopMetal1 $bus_x $sy 2 2
+        lappend straps $sy
+    }
+    return [list $straps [expr {$block_left - 0.6}] [expr {$block_bottom - 0.6}] \
+        [expr {$block_bottom + $total_h + 0.6}] $pin $leads]
+}
+
 # ----------------------------------------------------------------------------
 #  Stage mirror
 # ----------------------------------------------------------------------------
@@ -535,10 +644,7 @@ proc ::fan::core::draw_mirror {device rows footer power pins} {
     set gx2 [expr {$x + [dict get $size inner_w] + $ring_gap}]
     set gy1 [expr {$y - $ring_gap - $ring_width}]
     set gy2 [expr {$y + [dict get $h ph] + $ring_gap}]
-    ring_v $gx1 $gy1 [expr {$gy2 + $ring_width}]
-    ring_v $gx2 $gy1 [expr {$gy2 + $ring_width}]
-    ring_h [expr {$gx1 + $ring_width}] $gx2 $gy1
-    ring_h [expr {$gx1 + $ring_width}] $gx2 $gy2
+    ring_box $gx1 $gy1 $gx2 $gy2
     set tx [expr {$gx1 + $ring_width / 2.0}]
     set ty [expr {$gy1 + $ring_width / 2.0}]
     stack Metal1 Metal4 $tx $ty
@@ -552,9 +658,7 @@ proc ::fan::core::draw_mirror {device rows footer power pins} {
         ::fan::place::box $layer.drawing [expr {[dict get $power spine] + 1.0}] [dict get $h vdd_low] \
             $right [dict get $h vdd_high]
     }
-    lassign [dict get $t source] sx1 sx2 sy1 sy2
-    ::fan::place::box Metal3.drawing $sx1 $sy1 $sx2 [expr {$vdd_y + 0.5}]
-    ::fan::place::via Metal3 TopMetal1 [expr {($sx1 + $sx2) / 2.0}] $vdd_y 2 2
+    strap_up [dict get $t source] $vdd_y
 
     # gate and drain to PB on a riser left of the tile
     set lines [dict create]

@@ -218,10 +218,7 @@ proc ::fan::core::draw_footer {roles rows} {
     set gx1 [expr {$fx - $ring_gap - $ring_width}]
     set gx2 [expr {$eni_x + 0.15 + $ring_gap}]
     set gy1 [expr {$y2 - 0.75 - $ring_gap - $ring_width}]
-    ring_v $gx1 $gy1 [expr {$ring_top + $ring_width}]
-    ring_v $gx2 $gy1 [expr {$ring_top + $ring_width}]
-    ring_h [expr {$gx1 + $ring_width}] $gx2 $gy1
-    ring_h [expr {$gx1 + $ring_width}] $gx2 $ring_top
+    ring_box $gx1 $gy1 $gx2 $ring_top
     set vss_high [expr {$gy1 - $rail_gap}]
     ::fan::place::box Metal3.drawing [expr {$fx - 0.10}] [expr {$vss_high - 0.5}] [expr {$right + 0.10}] [expr {$y2 - 0.25}]
     for {set x [expr {$fx + 0.6}]} {$x < $right - 0.6} {set x [expr {$x + 4.0}]} {
@@ -270,12 +267,7 @@ proc ::fan::core::draw_power {rows footer} {
     ::fan::place::port TopMetal1 [expr {$left + 1.0}] $vdd_y VDD
     ::fan::place::port TopMetal1 [expr {$spine}] $vdd_y VDD
     foreach entry [dict get $rows pmos] {
-        set t [dict get $terminals [dict get $entry slot device name]]
-        lassign [dict get $t source] x1 x2 y1 y2
-        ::fan::place::box Metal3.drawing $x1 $y1 $x2 [expr {$vdd_y + 0.5}]
-        for {set x [expr {$x1 + 0.45}]} {$x <= $x2 - 0.45 + 1e-6} {set x [expr {$x + 1.8}]} {
-            ::fan::place::via Metal3 TopMetal1 $x $vdd_y 2 2
-        }
+        strap_up [dict get $terminals [dict get $entry slot device name] source] $vdd_y
     }
 
     # NMOS bodies down to the bottom edge on Metal4, the tiles of one body

@@ -638,8 +638,9 @@ proc ::fan::lna::cell_of {name} {
     return bias
 }
 
-# Device lines of the flat netlist grouped by the cell of each instance, with each cell's ports: the nets it shares with
-# another cell or with the ports of lna.
+# Device lines of the flat netlist grouped by the cell of each instance,
+# with each cell's ports: the nets it shares with another cell or with the
+# ports of lna.
 proc ::fan::lna::partition {design text} {
     set ports {RFIN RFOUT EN PD GAIN VDD VSS}
     set cells [dict create]

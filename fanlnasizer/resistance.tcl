@@ -427,10 +427,10 @@ proc ::fan::resistance::run {args} {
     set chosen [::fan::limits::select [::fan::limits::corners [::fan::limits::read [dict get $options limits]]] $names]
     set out [dict get $options out]
     set netlist [read_netlist [dict get $options netlist]]
-    read_netlist [dict get $options plain]
+    set plain [read_netlist [dict get $options plain]]
     set counts [wire_counts [dict get $netlist resistors] $wired_nets]
     set paths [paths [dict get $netlist devices]]
-    set plain_paths [paths [dict get [read_netlist [dict get $options plain]] devices]]
+    set plain_paths [paths [dict get $plain devices]]
 
     # operating points with and without wire resistance
     set jobs {}

@@ -16,10 +16,6 @@ namespace eval ::fan::stages {
     variable supply_width 0.80
     variable cap_gap      3.00
     variable supplies     {VDD VSS VSSS}
-
-    # The capacitors of the core's input block stand this far left of the
-    # gate line that their top plates join.
-    variable block_gap    4.00
 }
 
 # ----------------------------------------------------------------------------
@@ -601,115 +597,6 @@ proc ::fan::stages::cell {path} {
         area $area slots [llength $slots] devices [llength $devices] isolboxes [llength $isolboxes] \
         width [expr {$right - $left}] height [expr {$top - $bottom}] \
         outline [list $left $bottom $right $top] pins $pins]
-}
-
-# The capacitors of the gate bus in a block left of it, centred on height
-# centre, filled column by column from the left: count outer ones, whose
-# lower plates are joined on Metal5 and led to the block's left edge, then
-# the inner ones, whose lower plates run on Metal5 to their trunks and so
-# must stand in the rightmost column.  Each row's top plates are joined on
-# TopMetal1 and strapped to the bus.  Returns the strap heights, the
-# block's left, bottom and top, the outer pin {net x y} and the lead
-# heights of each trunk net.
-proc ::fan::stages::draw_block {caps count bus_x centre trunk} {
-    variable cap_gap
-    variable block_gap
-    set rows [expr {[llength $caps] > 1 ? 2 : 1}]
-    set columns [expr {([llength $caps] + $rows - 1) / $rows}]
-
-    # column widths, row heights and each row's shortest capacitor
-    set widths [lrepeat $columns 0.0]
-    set heights [lrepeat $rows 0.0]
-    set shortest [lrepeat $rows 1e9]
-    set index 0
-    foreach device $caps {
-        set column [expr {$index / $rows}]
-        set row [expr {$index % $rows}]
-        lset widths $column [expr {max([lindex $widths $column], [dict get $device w])}]
-        lset heights $row [expr {max([lindex $heights $row], [dict get $device l])}]
-        lset shortest $row [expr {min([lindex $shortest $row], [dict get $device l])}]
-        incr index
-    }
-    set total_h [expr {[::tcl::mathop::+ {*}$heights] + ($rows - 1) * $cap_gap}]
-    set total_w [expr {[::tcl::mathop::+ {*}$widths] + ($columns - 1) * $cap_gap}]
-    set block_right [expr {$bus_x - $block_gap}]
-    set block_left [expr {$block_right - $total_w}]
-    set block_bottom [expr {$centre - $total_h / 2.0}]
-
-    # origins
-    set xs {}
-    set x $block_left
-    foreach width $widths {
-        lappend xs $x
-        set x [expr {$x + $width + $cap_gap}]
-    }
-    set ys {}
-    set y $block_bottom
-    foreach height $heights {
-        lappend ys $y
-        set y [expr {$y + $height + $cap_gap}]
-    }
-
-    # capacitors, inner lower plates led right to their trunks
-    set leads [dict create]
-    set index 0
-    set outer_net ""
-    foreach device $caps {
-        set column [expr {$index / $rows}]
-        set row [expr {$index % $rows}]
-        set cx [lindex $xs $column]
-        set cy [lindex $ys $row]
-        set w [dict get $device w]
-        set l [dict get $device l]
-        ::fan::place::pcell [dict get $device name] cmim $cx $cy 0 \
-            [dict create w [format %gu $w] l [format %gu $l]]
-        set bottom_net [lindex [dict get $device nodes] 1]
-        if {$index >= $count} {
-            if {$column != $columns - 1} {
-                error "[dict get $device name]: a capacitor led to a trunk stands left of another"
-            }
-            set tx [dict get $trunk $bottom_net]
-            set by [expr {$cy + $l * 0.3}]
-            ::fan::place::box Metal5.drawing [expr {$cx + $w}] [expr {$by - 0.5}] [expr {$tx + 0.5}] [expr {$by + 0.5}]
-            ::fan::place::via Metal3 Metal5 $tx $by 2 2
-            dict lappend leads $bottom_net $by
-        } else {
-            set outer_net $bottom_net
-        }
-        incr index
-    }
-
-    # outer lower plates: a bar between neighbours in a row and a spine
-    # down the block's left edge
-    set index 0
-    foreach device [lrange $caps 0 [expr {$count - 1}]] {
-        set column [expr {$index / $rows}]
-        set row [expr {$index % $rows}]
-        set next [expr {$index + $rows}]
-        if {$next < $count} {
-            set by [expr {[lindex $ys $row] + [lindex $shortest $row] * 0.3}]
-            ::fan::place::box Metal5.drawing [expr {[lindex $xs $column] + [dict get $device w]}] [expr {$by - 0.5}] \
-                [lindex $xs $column+1] [expr {$by + 0.5}]
-        }
-        incr index
-    }
-    set pin {}
-    if {$count > 0} {
-        set spine_top [expr {[lindex $ys [expr {min($count, $rows) - 1}]] + [lindex $heights [expr {min($count, $rows) - 1}]]}]
-        ::fan::place::box Metal5.drawing [expr {$block_left - 0.6}] $block_bottom [expr {$block_left + 0.4}] $spine_top
-        set pin [list $outer_net [expr {$block_left - 0.1}] [expr {($block_bottom + $spine_top) / 2.0}]]
-    }
-
-    # top plates: a strap through each row to the bus
-    set straps {}
-    foreach y $ys short $shortest {
-        set sy [expr {$y + $short * 0.7}]
-        ::fan::place::box TopMetal1.drawing [expr {$block_left + 1.0}] [expr {$sy - 1.0}] [expr {$bus_x + 0.9}] [expr {$sy + 1.0}]
-        ::fan::place::via Metal3 TopMetal1 $bus_x $sy 2 2
-        lappend straps $sy
-    }
-    return [list $straps [expr {$block_left - 0.6}] [expr {$block_bottom - 0.6}] \
-        [expr {$block_bottom + $total_h + 0.6}] $pin $leads]
 }
 
 # The netlist of a cell for the kit's KLayout LVS: the devices under

@@ -430,14 +430,14 @@ test hold-probes-missing {a netlist without a node of RFOUT fails, naming it} -b
 
 test hold-probes-pieces {a held net is probed at its first piece, the rails at the ports} -body {
     set devices {
-        {X1 sg13_lv_nmos {y__l1xt0 x__l2xt0 vsss__l3xt0 bna}}
-        {X2 sg13_lv_nmos {s x__l2xt1 vsss__l3xt1 bnb}}
-        {X3 sg13_lv_nmos {RFOUT s vsss__l3xt2 bnd}}
+        {X1 sg13_lv_nmos {y__label1xt0 x__label2xt0 vsss__label3xt0 bna}}
+        {X2 sg13_lv_nmos {s x__label2xt1 vsss__label3xt1 bnb}}
+        {X3 sg13_lv_nmos {RFOUT s vsss__label3xt2 bnd}}
         {X4 sg13_lv_pmos {pb pb VDD bpa}}
     }
     set probes [::lna_dc::held_probes $devices {RFIN RFOUT EN PD GAIN VDD VSS}]
     list [dict get $probes hold:X] [dict get $probes hold:VSSS] [dict get $probes hold:RFOUT] [dict get $probes hold:VSS]
-} -result {v(xdut.x__l2xt0) v(xdut.vsss__l3xt0) v(rfout) v(vss)}
+} -result {v(xdut.x__label2xt0) v(xdut.vsss__label3xt0) v(rfout) v(vss)}
 
 # ----------------------------------------------------------------------------
 #  Cross-check of the source margin at tt
