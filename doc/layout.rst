@@ -685,9 +685,13 @@ the cause of the second branch has not been found.
 
 lna is extracted with capacitance only in CI, and on the extraction with
 wire resistance gain, gain_low, peaking and gain_mismatch miss (section
-9.3). The current paths miss the 2 percent of supply current and the 5 mV of three NMOS
-tiles (section 9.1). The area of lna is not compacted: the bias cell's
-single column of slots sets the height of the periphery row (section 5).
-No VDD decoupling other than the capacitance of the body bypasses and CPB
-is drawn. The powered-down current at ss_cold with EN high has a second
-branch and two points that do not converge (section 11).
+9.3). The current paths miss the 2 percent of supply current and the 5 mV
+of three NMOS tiles (section 9.1). The area of lna is not compacted: the
+bias cell's single column of slots sets the height of the periphery row
+(section 5). No VDD decoupling other than the capacitance of the body
+bypasses and CPB is drawn. Inductance in the ground connection of lna,
+such as a bond wire, degrades S11 past its row, and inductance in the
+supply connection lowers the gain, so VSS must reach the chip's ground
+with low inductance and VDD must be decoupled to VSS close to the pins.
+The powered-down current at ss_cold with EN high has a second branch and
+two points that do not converge (section 11).

@@ -8,7 +8,7 @@ The tool is a Tcl program run by tclsh. It writes the schematic netlists and a p
 
 The unit cell `sfbb_inv`, from which every stage will be tiled, is built through layout, extraction and sign-off, and its datasheet is "sfbb_inv, unit self-forward-body-biased inverter". The tool also writes device, junction, inverter, reference and split-stage tables at every corner and solves the body divider from them ("Device and stage tables, headroom and body divider").
 
-The amplifier exists as a schematic (sch/lna.spice), written from specs/lna_sizes.spec, which `fanlnasizer solve` sizes from the tables and refines with ngspice runs. Every stage runs from VDD with split gates: its PMOS is the stage's current source, its gate held by a mirror of a summed constant-gm and VGS/R reference and coupled to the stage input by cap_cmim, and every stage NMOS returns to VSS through a footer stack that cuts the leakage in power-down. The sizing is made on a budgeted schematic (sch/lna_budgeted.spice), which adds the wiring capacitance of the layout budget in specs/lna.spec and the bottom plates of the cap_cmim to the same devices; LVS compares the plain one. The budget holds the couplings of the RF core's band (S:Y, S:Z, Y:Z and S:RFOUT) and the wiring of the gain-step nodes NGA and NGC, and the gain-step capacitors are at 1.2 pF, the least that the low step allows. On the budgeted schematic the design meets S11, supply current, IIP3, body current, the source margin and both rows of the low-gain step at every corner, and misses gain (13.98 dB at ss_hot), peaking (1.47 dB at ss_hot) and NF (9.96 dB at ss_hot); on the plain schematic it meets every row but NF (9.33 dB at ss_hot), as the report "Sizing studies of the LNA, schematic" gives. `make parasitics` holds an extracted layout to the budget. The mismatch spread of 400 samples and the sensitivity of NF to each device are in "Mismatch spread and sensitivity of the LNA". The layout is lna built around the RF core lna_core, which holds every device with a drain or gate on a signal node with its own rails and footer, with a periphery of DC cells under it (the body dividers of two stages each, the decoupling of VSSS and the bias with the control logic), joined to the core only through DC nets over a channel of Metal4 tracks. `fanlnasizer netlist` cuts the cells from the LNA's netlist and `fanlnasizer place` draws and assembles them. Every cell passes the kit's DRC, both LVS and the project's guard-ring, isolbox and wide-line checks ("Assembly of the LNA around the RF core, layout"). Every row is judged on Magic's extraction of lna with capacitance only: S11, supply current, IIP3, body current, both low-step rows, power-down, standby, junction, source-margin and power-down hold rows are met, and gain (13.13 dB at ss_hot), peaking (1.81 dB at ss_hot) and NF (10.04 dB at ss_hot) miss, because the inner nets S, Y, Z and RFOUT carry two to three times their layout budget, mostly in the transistors' own drain strips. In power-down a switch ties the core rail VSSS to VDD, so every node of the core rests at a rail. `make resistance` extracts lna with wire resistance and holds its current paths; the supply current is 3.5 percent low with wire resistance and three NMOS tiles lie up to 0.9 mV past the 5 mV bound, so the sign-off in CI stays on the extraction without it. The control register and its testbench are not built yet. Every item that is not met stands in `signoff/pending` with its reason.
+The amplifier exists as a schematic (sch/lna.spice), written from specs/lna_sizes.spec, which `fanlnasizer solve` sizes from the tables and refines with ngspice runs. Every stage runs from VDD with split gates: its PMOS is the stage's current source, its gate held by a mirror of a summed constant-gm and VGS/R reference and coupled to the stage input by cap_cmim, and every stage NMOS returns to VSS through a footer stack that cuts the leakage in power-down. The sizing is made on a budgeted schematic (sch/lna_budgeted.spice), which adds the wiring capacitance of the layout budget in specs/lna.spec and the bottom plates of the cap_cmim to the same devices; LVS compares the plain one. The budget holds the couplings of the RF core's band (S:Y, S:Z, Y:Z and S:RFOUT) and the wiring of the gain-step nodes NGA and NGC, and the gain-step capacitors are at 1.2 pF, the least that the low step allows. On the budgeted schematic the design meets S11, supply current, IIP3, body current, the source margin and both rows of the low-gain step at every corner, and misses gain (13.98 dB at ss_hot), peaking (1.47 dB at ss_hot) and NF (9.96 dB at ss_hot); on the plain schematic it meets every row but NF (9.33 dB at ss_hot), as the report "Sizing studies of the LNA, schematic" gives. `make parasitics` holds an extracted layout to the budget. The mismatch spread of 400 samples and the sensitivity of NF to each device are in "Mismatch spread and sensitivity of the LNA". The layout is lna built around the RF core lna_core, which holds every device with a drain or gate on a signal node with its own rails and footer, with a periphery of DC cells under it (the body dividers of two stages each, the decoupling of VSSS and the bias with the control logic), joined to the core only through DC nets over a channel of Metal4 tracks. `fanlnasizer netlist` cuts the cells from the LNA's netlist and `fanlnasizer place` draws and assembles them. Every cell passes the kit's DRC, both LVS and the project's guard-ring, isolbox and wide-line checks ("Assembly of the LNA around the RF core, layout"). Every row is judged on Magic's extraction of lna with capacitance only and with VDD and VSS ideal at the pins of lna: S11, supply current, IIP3, body current, both low-step rows, power-down, standby, junction, source-margin and power-down hold rows are met, and gain (13.13 dB at ss_hot), peaking (1.81 dB at ss_hot) and NF (10.04 dB at ss_hot) miss, because the inner nets S, Y, Z and RFOUT carry two to three times their layout budget, mostly in the transistors' own drain strips. In power-down a switch ties the core rail VSSS to VDD, so every node of the core rests at a rail. `make resistance` extracts lna with wire resistance and holds its current paths; the supply current is 3.5 percent low with wire resistance and three NMOS tiles lie up to 0.9 mV past the 5 mV bound, so the sign-off in CI stays on the extraction without it. The control register and its testbench are not built yet. Every item that is not met stands in `signoff/pending` with its reason.
 
 The cell is described below.
 
